@@ -1,0 +1,24 @@
+# retuned-shaper: tests, sign-off and the typical run
+PYTHON ?= python3
+CONFIG := signoff/channel.toml
+
+.PHONY: test sim deps unit table
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off; its last line is the verdict
+test: unit
+	signoff run $(CONFIG)
+
+# the channel at typical: one full-scale pulse per gain, then the production trim
+sim: deps
+	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) trim --corner tt
+
+# nominal peaking time per code, from the transistors at tt
+table: deps
+	$(PYTHON) tools/make_tp_table.py

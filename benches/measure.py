@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Post-processing of the channel benches: reads the records in $SIGNOFF_DIR and prints figures."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from shaping import WaveformError, inl_percent, measure_pulse, read_wrdata  # noqa: E402
+
+ARRIVAL = 1.0e-6
+FULL_SCALE = 0.8
+LEAKAGE_LEVELS = ("0n", "10n")
+PEAK_WINDOW = (0.9, 1.1)
+BASELINE_TOLERANCE = 5e-3
+REPEAT_ARRIVAL = 1.001e-3
+TOGGLE_ARRIVAL = 1.01e-3
+
+# CSA output band: room for the full-scale step below it and for the PMOS cascode load above it
+CSA_FLOOR = 0.85
+CSA_HEADROOM = 0.35
+
+
+def csa_band():
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise WaveformError("SIGNOFF_VDD is not set")
+    return CSA_FLOOR, float(vdd) - CSA_HEADROOM
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def record(name, vectors=("v(out)",)):
+    wave = read_wrdata(run_folder() / name)
+    for vector in vectors:
+        if vector not in wave:
+            raise WaveformError(f"{name}: no vector {vector}")
+    return wave
+
+
+def pulse(_args):
+    wave = record("pulse.txt")
+    figures = measure_pulse(wave["time"], wave["v(out)"], ARRIVAL)
+    print(f"peak_v = {figures.peak:.5f}")
+    print(f"tp_us = {figures.peaking_time * 1e6:.5f}")
+    print(f"baseline_v = {figures.baseline:.5f}")
+
+
+def linearity(args):
+    charges, peaks = [], []
+    for index in range(args.points):
+        wave = record(f"linearity_{index}.txt")
+        if "v(charge_tag)" not in wave:
+            raise WaveformError(f"linearity_{index}.txt: no charge tag")
+        charges.append(float(np.mean(wave["v(charge_tag)"])))
+        peaks.append(measure_pulse(wave["time"], wave["v(out)"], ARRIVAL).peak)
+    for charge, peak in zip(charges, peaks):
+        print(f"# {charge * 1e15:7.1f} fC  peak {peak:.5f} V")
+    print(f"inl_pct = {inl_percent(charges, peaks, FULL_SCALE):.4f}")
+
+
+def leakage(_args):
+    low, high = csa_band()
+    levels = {}
+    for level in LEAKAGE_LEVELS:
+        wave = record(f"leakage_{level}.txt", ("v(out)", "v(xdut.csa_out)"))
+        before = wave["time"] < ARRIVAL
+        levels[level] = (
+            measure_pulse(wave["time"], wave["v(out)"], ARRIVAL),
+            float(np.mean(wave["v(xdut.csa_out)"][before])),
+        )
+    for level, (figures, csa_dc) in levels.items():
+        print(f"# {level}A: baseline {figures.baseline:.5f} V, peak {figures.peak:.5f} V, CSA {csa_dc:.4f} V")
+        print(f"csa_dc_v = {csa_dc:.5f}")
+        print(f"csa_headroom_v = {float(os.environ['SIGNOFF_VDD']) - csa_dc:.5f}")
+
+    ratio = levels["10n"][0].peak / levels["0n"][0].peak
+    print(f"peak_ratio = {ratio:.5f}")
+    in_band = all(low <= csa_dc <= high for _, csa_dc in levels.values())
+    if not in_band:
+        print(f"# no shift_mv: the CSA output left its band of {low:.2f} to {high:.2f} V")
+    elif not PEAK_WINDOW[0] <= ratio <= PEAK_WINDOW[1]:
+        print("# no shift_mv: the full-scale peak moved by more than 10% with the leakage")
+    else:
+        shift = abs(levels["10n"][0].baseline - levels["0n"][0].baseline)
+        print(f"shift_mv = {shift * 1e3:.4f}")
+
+    for level in LEAKAGE_LEVELS:
+        wave = record(f"decay_{level}.txt", ("v(xdut.csa_out)",))
+        time, csa = wave["time"], wave["v(xdut.csa_out)"]
+        before = time < ARRIVAL
+        if np.count_nonzero(before) < 2:
+            raise WaveformError(f"decay_{level}.txt: no samples before the pulse")
+        excursion = np.abs(csa - np.mean(csa[before]))
+        top = int(np.argmax(excursion))
+        if time[top] < ARRIVAL or excursion[top] < 5e-3:
+            raise WaveformError(f"decay_{level}.txt: no CSA step after the pulse")
+        recovered = np.flatnonzero(excursion[top:] < excursion[top] / np.e)
+        if recovered.size:
+            decay = time[top + recovered[0]] - ARRIVAL
+        else:
+            decay = time[-1] - ARRIVAL
+            print(f"# {level}A: the CSA output is still above 1/e of its step at the record's end")
+        print(f"csa_decay_us = {decay * 1e6:.3f}")
+
+
+def powerup(_args):
+    low, high = csa_band()
+    path = run_folder() / "powerup_final.txt"
+    if not path.is_file():
+        raise WaveformError(f"{path}: no settled levels")
+    try:
+        out_final, csa_final = (float(field) for field in path.read_text().split())
+    except ValueError:
+        raise WaveformError(f"{path}: expected two numbers, the settled out and CSA levels") from None
+    print(f"# settled levels: out {out_final:.5f} V, CSA {csa_final:.4f} V")
+    wave = record("powerup.txt", ("v(out)", "v(xdut.csa_out)"))
+    time, out, csa = wave["time"], wave["v(out)"], wave["v(xdut.csa_out)"]
+    usable = (csa >= low) & (csa <= high) & (np.abs(out - out_final) <= BASELINE_TOLERANCE)
+    if not usable[-1]:
+        print(f"# not settled by the record's end: CSA {csa[-1]:.4f} V, out {out[-1]:.5f} V")
+        print(f"settle_ms = {time[-1] * 1e3:.3f}")
+        return
+    waiting = np.flatnonzero(~usable)
+    settle = time[waiting[-1] + 1] if waiting.size else time[0]
+    print(f"settle_ms = {settle * 1e3:.4f}")
+
+
+def _window(wave, start):
+    keep = wave["time"] >= start
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def _in_band(csa, time, before):
+    low, high = csa_band()
+    level = float(np.mean(csa[time < before][-10:]))
+    return level, low <= level <= high
+
+
+def repeat(_args):
+    wave = record("repeat.txt", ("v(out)", "v(xdut.csa_out)"))
+    head = {name: values[wave["time"] < 0.5e-3] for name, values in wave.items()}
+    first = measure_pulse(head["time"], head["v(out)"], ARRIVAL)
+    tail = _window(wave, 0.9e-3)
+    second = measure_pulse(tail["time"], tail["v(out)"], REPEAT_ARRIVAL)
+    level, in_band = _in_band(wave["v(xdut.csa_out)"], wave["time"], REPEAT_ARRIVAL)
+    print(f"# first peak {first.peak:.5f} V, second {second.peak:.5f} V, CSA before the second {level:.4f} V")
+    if not in_band:
+        print("# the CSA output is out of its band before the second pulse")
+    print(f"repeat_ratio = {second.peak / first.peak:.5f}")
+
+
+def toggle(_args):
+    peaks = {}
+    for name in ("toggle", "held"):
+        wave = _window(record(f"{name}.txt", ("v(out)", "v(xdut.csa_out)")), 0.95e-3)
+        level, in_band = _in_band(wave["v(xdut.csa_out)"], wave["time"], TOGGLE_ARRIVAL)
+        peaks[name] = measure_pulse(wave["time"], wave["v(out)"], TOGGLE_ARRIVAL).peak
+        print(f"# {name}: peak {peaks[name]:.5f} V, CSA before the pulse {level:.4f} V")
+        if not in_band:
+            print(f"# {name}: the CSA output is out of its band before the pulse")
+    print(f"toggle_ratio = {peaks['toggle'] / peaks['held']:.5f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("pulse").set_defaults(run=pulse)
+    lin = commands.add_parser("linearity")
+    lin.add_argument("--points", type=int, default=6)
+    lin.set_defaults(run=linearity)
+    commands.add_parser("leakage").set_defaults(run=leakage)
+    commands.add_parser("powerup").set_defaults(run=powerup)
+    commands.add_parser("repeat").set_defaults(run=repeat)
+    commands.add_parser("toggle").set_defaults(run=toggle)
+    args = parser.parse_args()
+    try:
+        args.run(args)
+    except WaveformError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Production trim of the channel at one corner and sample, and ENC at the picked code."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from shaping import TrimTable, WaveformError, pick_code  # noqa: E402
+from shaping.channel_run import (  # noqa: E402
+    DEFAULT_CODE,
+    ELECTRON,
+    ENC_CHARGE,
+    Setup,
+    SimulationError,
+    exact_pulse,
+    injected_pulse,
+    output_noise,
+)
+
+TABLE = Path(__file__).resolve().parents[1] / "data" / "tp_table.csv"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        setup = Setup(
+            header=Path(environment("SIGNOFF_HEADER")),
+            netlist=Path(environment("SIGNOFF_NETLIST")),
+            folder=folder,
+            cd=float(os.environ.get("SIGNOFF_CD") or 4e-12),
+        )
+        figures = {}
+        for gain in ("hg", "lg"):
+            table = TrimTable.load(TABLE, gain)
+            untrimmed = injected_pulse(setup, gain, DEFAULT_CODE)
+            code = pick_code(untrimmed.peaking_time, DEFAULT_CODE, table)
+            trimmed = untrimmed if code == DEFAULT_CODE else injected_pulse(setup, gain, code)
+            figures[f"code_{gain}"] = code
+            figures[f"tp_{gain}_us"] = trimmed.peaking_time * 1e6
+            if gain == "hg":
+                figures["tp_untrimmed_us"] = untrimmed.peaking_time * 1e6
+                noise = output_noise(setup, gain, code)
+                per_electron = exact_pulse(setup, gain, code).peak / (ENC_CHARGE / ELECTRON)
+                figures["enc_e"] = noise / per_electron
+                figures["noise_uv"] = noise * 1e6
+        with (folder / "trim.log").open("w") as log:
+            for name, value in figures.items():
+                log.write(f"{name} {value}\n")
+    except (SimulationError, WaveformError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("code_hg", "code_lg"):
+        print(f"{name} = {figures[name]}")
+    for name in ("tp_hg_us", "tp_lg_us", "tp_untrimmed_us", "enc_e", "noise_uv"):
+        print(f"{name} = {figures[name]:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

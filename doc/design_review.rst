@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, by readers who
+worked concrete cases through it by hand and with small behavioural models. A second
+reading of the plan and the specification added three cases (S1 to S3). Each finding
+is kept here with the fix that the design carries and the run that covers it. Where
+nothing covers a case yet, the table says so and why.
+
+The "Covered by" column names rows of signoff/channel.toml (locked rows and our own)
+and the benches behind them. A row that is still open is listed in signoff/pending.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 26 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A Krummenacher tail of 15 nA with a 9:1 mirror discharged a hole pulse at
+       13.5 nA, so small signals decayed in 2.5 us at 100 fF. That gave 3 to 4% INL,
+       a short full-scale peak and a high-gain peaking time 25% short, and 186 e of
+       noise.
+     - A PMOS pair with a sub-nA tail sources into the input and a held NMOS mirror of
+       gain about 100 sinks the leakage, so the discharge is about I_K.
+     - ``inl``, ``function_typical``, ``tp_hg``, ``tp_lg``, ``enc``, and the own rows
+       ``csa_decay`` (leakage bench, CSA decay after 4 fC at 0 and 10 nA).
+   * - R2
+     - The CSA rise time and its finite gain into Rin add about 80 ns at high gain and
+       20 ns at low gain, so one code could not serve both gains.
+     - The trim picks a code for each gain from that gain's table, and the CSA load
+       capacitor is switched with hg.
+     - ``tp_hg`` and ``tp_lg`` with 10 mismatch samples at every corner (trim bench).
+   * - R3
+     - With an exact charge no shaper gain kept both gains inside 0.68 to 0.92 V over
+       the MIM corners.
+     - The function rows inject through the on-chip Cinj, whose ratio to Cf holds
+       over corners. The absolute charge gain is a datasheet figure.
+     - ``function_typical`` and ``function`` (pulse bench).
+   * - R4
+     - A 100 ns rise at 4 pF and high gain put the crossover at 42 MHz at 0.5 pF and
+       low gain, next to the folding pole, for 40 to 57 degrees.
+     - The load capacitor switched with hg keeps the crossover under 10 MHz at 0.5 pF.
+     - ``csa_pm`` at 0.5, 2, 4 and 20 pF, both gains, every corner (csa_loop bench).
+   * - R5
+     - The shaper is AC-coupled, so the output baseline stays put while leakage rails
+       the CSA, and the baseline row could pass on a dead channel.
+     - The leakage bench prints shift_mv only while the CSA output is in its band and
+       a full-scale pulse keeps its peak within 10%. A planted fault with a feedback
+       capacity under 10 nA must fail.
+     - ``baseline``, own rows ``csa_dc`` and ``peak_ratio``, and the fault
+       ``weak_feedback``.
+   * - R6
+     - After the supply ramp the input sits near 0 V with the CSA railed, and pA-level
+       currents take tens of milliseconds to recover it. An AC-coupled output can look
+       settled while the CSA is still railed.
+     - A start-up clamp from the CSA output to its input. Settling is judged on the CSA
+       output band and the output baseline together.
+     - ``startup`` at 4 and 20 pF, every corner (powerup bench).
+   * - R7
+     - The noise budget did not close as written (feedback 186 e, a gm out of reach at
+       85 C, 48 to 80 e from the shaper resistors).
+     - R1's network brings the feedback term to about 70 e, and the budget is restated
+       at about 170 e.
+     - ``enc`` and ``enc_20p`` at every corner (trim bench, .noise at the picked code).
+   * - R8
+     - Above the shaper's corner the CSA drives Rin, so gm x Rin of 690 to 825 left the
+       charge gain 6% short with a slow pole-zero that moved tp by 3%.
+     - Rin about 660 kOhm with Cin about 1.5 pF. The remaining loss is in the trim
+       table.
+     - ``tp_hg`` (trim bench), and the charge gain of an exact pulse in the datasheet.
+   * - R9
+     - The pair and the held mirror close a slow loop around the CSA that rings when
+       C_K is small.
+     - C_K and the diode's inversion level sized for a damping of at least 0.5 at both
+       gains.
+     - ``startup`` and the leakage bench (settled levels and decay at 0 and 10 nA).
+   * - S1
+     - A full-scale hit charges C_K through the diode for the whole recovery. The held
+       sink then overshoots what the vrefk branch can add, and the CSA output could
+       rail high for milliseconds, so a second hit would be lost.
+     - See the note on the leakage feedback in doc/failures.md.
+     - Nothing yet. Listed in signoff/pending until a bench sends a second full-scale
+       pulse 1 ms after the first.
+   * - S2
+     - Switching from low to high gain cuts the tail fivefold, so the held sink is too
+       large and the CSA output rails high until C_K discharges through the diode.
+     - See the note on the leakage feedback in doc/failures.md.
+     - Nothing yet. Listed in signoff/pending until a bench toggles hg and checks a
+       pulse afterwards.
+   * - S3
+     - Cinj moves with the MIM corner, so at the fast corners the injection reaches
+       only about 35 and 180 fC and the top 15% of the range is never simulated.
+     - The linearity bench drives exact 1 ns detector-current pulses of 4 to 40 fC and
+       4 to 208 fC at every corner. The function rows keep the injection.
+     - ``inl`` at both gains, every corner (linearity bench).
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 26 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - m1
+     - The strobe's falling edge injects the opposite charge and rails the CSA high
+       for about Q/I_K.
+     - Every bench holds strobe high through its record.
+     - The pulse, leakage and trim benches. The largest test-pulse rate is not yet
+       stated, because the datasheet comes with the model.
+   * - m2
+     - With poly tc1 from 30 C and the MIM edge term the RC spans 0.737 to 1.321, so
+       the first step left code 15 short at ss_hot.
+     - A 5.8% step with tau0 about 0.75 us.
+     - ``tp_hg`` and ``tp_lg`` at ff_cold and ss_hot.
+   * - m3
+     - Closing the 400 fF switch while powered steps the CSA output by the open
+       plate's drift.
+     - The open plate is held near the output level.
+     - Nothing yet. The gain-change run comes with S2's bench.
+   * - m4
+     - A charge of Cinj x vinj is exact only at tt.
+     - Every bench says which charge it uses, and ENC divides by an exact-pulse peak.
+     - The trim bench (ENC from an exact 1 ns pulse) and the linearity bench.
+   * - m5
+     - Long power-up transients cost CPU at a 1 ns step.
+     - The powerup bench allows a 20 us step after the ramp.
+     - ``startup`` run time in the sign-off log.

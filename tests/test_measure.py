@@ -1,0 +1,120 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MEASURE = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+VDD = "1.8"
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def run(folder, command):
+    done = subprocess.run(
+        [sys.executable, str(MEASURE), command],
+        env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": VDD, "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+    figures = {}
+    for line in done.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = (part.strip() for part in line.split("="))
+            figures.setdefault(name, []).append(float(value))
+    return done.returncode, figures, done.stderr
+
+
+def crrc(time, peak, baseline, tau=1e-6, arrival=1e-6):
+    x = np.clip((time - arrival) / tau, 0, None)
+    return baseline + peak * x * np.exp(1 - x)
+
+
+def leakage_case(folder, csa_levels=(1.29, 1.23), peaks=(0.76, 0.76), baselines=(0.418, 0.421), decay=(200e-6, 70e-6)):
+    time = np.linspace(0, 5e-6, 2501)
+    for level, csa, peak, baseline in zip(("0n", "10n"), csa_levels, peaks, baselines):
+        write(folder, f"leakage_{level}.txt", {
+            "time": time,
+            "v(out)": crrc(time, peak, baseline),
+            "v(xdut.csa_out)": np.full_like(time, csa),
+        })
+    slow = np.linspace(0, 2e-3, 4001)
+    for level, constant in zip(("0n", "10n"), decay):
+        step = np.where(slow >= 1e-6, -0.04 * np.exp(-(slow - 1e-6) / constant), 0.0)
+        write(folder, f"decay_{level}.txt", {"time": slow, "v(xdut.csa_out)": 1.29 + step})
+
+
+def test_leakage_figures(tmp_path):
+    leakage_case(tmp_path)
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert figures["shift_mv"] == [pytest.approx(3.0, abs=0.01)]
+    assert figures["peak_ratio"] == [pytest.approx(1.0, abs=1e-3)]
+    assert figures["csa_dc_v"] == [pytest.approx(1.29), pytest.approx(1.23)]
+    assert figures["csa_decay_us"] == [pytest.approx(200, rel=0.02), pytest.approx(70, rel=0.02)]
+
+
+def test_railed_csa_gives_no_shift(tmp_path):
+    leakage_case(tmp_path, csa_levels=(1.29, 1.79))
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert "shift_mv" not in figures
+    assert figures["csa_headroom_v"][1] == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(0.76, 0.60), (0.60, 0.76)])
+def test_lost_peak_gives_no_shift(tmp_path, peaks):
+    leakage_case(tmp_path, peaks=peaks)
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert "shift_mv" not in figures
+
+
+def test_shift_sign_does_not_matter(tmp_path):
+    leakage_case(tmp_path, baselines=(0.421, 0.418))
+    _, figures, _ = run(tmp_path, "leakage")
+    assert figures["shift_mv"] == [pytest.approx(3.0, abs=0.01)]
+
+
+def test_missing_decay_record_fails(tmp_path):
+    leakage_case(tmp_path)
+    (tmp_path / "decay_10n.txt").unlink()
+    code, figures, error = run(tmp_path, "leakage")
+    assert code != 0
+    assert "decay_10n.txt" in error
+
+
+def powerup_case(folder, settle=12e-3, end=150e-3, out_final=0.418):
+    time = np.linspace(0, end, 15001)
+    csa = np.where(time < settle, 1.79, 1.29)
+    out = out_final + np.where(time < settle, 0.02, 0.001)
+    write(folder, "powerup.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
+    (folder / "powerup_final.txt").write_text(f"{out_final} 1.29\n")
+
+
+def test_settle_time(tmp_path):
+    powerup_case(tmp_path)
+    code, figures, _ = run(tmp_path, "powerup")
+    assert code == 0
+    assert figures["settle_ms"] == [pytest.approx(12.0, abs=0.02)]
+
+
+def test_never_settled_reports_the_record_length(tmp_path):
+    powerup_case(tmp_path, settle=200e-3)
+    _, figures, _ = run(tmp_path, "powerup")
+    assert figures["settle_ms"] == [pytest.approx(150.0)]
+
+
+def test_garbled_final_levels_fail(tmp_path):
+    powerup_case(tmp_path)
+    (tmp_path / "powerup_final.txt").write_text("0.418\n")
+    code, figures, error = run(tmp_path, "powerup")
+    assert code != 0
+    assert "settle_ms" not in figures
+    assert "two numbers" in error

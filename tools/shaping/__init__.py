@@ -1,0 +1,17 @@
+"""Pulse measurement and production trim for the retuned-shaper channel."""
+
+from .waveform import WaveformError, read_wrdata
+from .pulse import PulseFigures, measure_pulse
+from .linearity import inl_percent
+from .trim import TrimTable, pick_code, predicted_tp
+
+__all__ = [
+    "WaveformError",
+    "read_wrdata",
+    "PulseFigures",
+    "measure_pulse",
+    "inl_percent",
+    "TrimTable",
+    "pick_code",
+    "predicted_tp",
+]
