@@ -84,15 +84,21 @@ Serious
      - A full-scale hit charges C_K through the diode for the whole recovery. The held
        sink then overshoots what the vrefk branch can add, and the CSA output could
        rail high for milliseconds, so a second hit would be lost.
-     - See the note on the leakage feedback in doc/failures.md.
-     - Nothing yet. Listed in signoff/pending until a bench sends a second full-scale
-       pulse 1 ms after the first.
+     - A third pair device, gated by vrefk, is mirrored out of the hold node, so C_K
+       integrates the difference of two pair currents and is driven both ways at
+       comparable currents.
+     - Own row ``repeat``: a second full-scale exact pulse 1 ms after the first, both
+       gains, 0 and 10 nA, every corner (repeat bench).
    * - S2
      - Switching from low to high gain cuts the tail fivefold, so the held sink is too
-       large and the CSA output rails high until C_K discharges through the diode.
-     - See the note on the leakage feedback in doc/failures.md.
-     - Nothing yet. Listed in signoff/pending until a bench toggles hg and checks a
-       pulse afterwards.
+       large and the CSA output rails high until C_K leaks away through the diode
+       (about 20 ms at tt in the first cut).
+     - While the CSA output sits 0.13 V above the input, a flag drains the hold node
+       with about 25 nA and adds about 0.6 nA to the tail. The extra tail is needed
+       because the mirror's gate-drain charge couples every step of the hold node into
+       the input. The production trim measures high gain first.
+     - Own row ``toggle``: a 20 fC pulse 1 ms after hg switches, both directions, every
+       corner (toggle bench).
    * - S3
      - Cinj moves with the MIM corner, so at the fast corners the injection reaches
        only about 35 and 180 fC and the top 15% of the range is never simulated.
@@ -125,8 +131,9 @@ Minor
    * - m3
      - Closing the 400 fF switch while powered steps the CSA output by the open
        plate's drift.
-     - The open plate is held near the output level.
-     - Nothing yet. The gain-change run comes with S2's bench.
+     - The open plate is parked on the input, which the CSA output follows within
+       tens of mV.
+     - Own row ``toggle`` (the hg=0 case closes the switch 1 ms before its pulse).
    * - m4
      - A charge of Cinj x vinj is exact only at tt.
      - Every bench says which charge it uses, and ENC divides by an exact-pulse peak.

@@ -63,7 +63,18 @@ xout_lift out_shifted out_mid vss sky130_fd_pr__res_high_po w=0.35 l=1450
 xout_lift_lg out_mid out_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
 xout_lift_switch out_mid lg out_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * At low gain the tail is five times larger. Shorting part of both lifts keeps ktail below vdd - 0.25 V.
+
+* headroom trim
+* Where the input device's Vgs is small (fast and hot), in sits only 0.3 V below vdd and out follows
+* it into the PMOS cascode's headroom. The sense device compares in_copy with the cascode gate and
+* there draws about 60 nA from the out lift, which sets out about 70 mV lower. At the other corners
+* it draws 10 nA or less and out moves 15 mV or less. Its current carries no signal, so the hold loop
+* gain is unchanged.
+xheadroom_sense headroom_gate pcasc_gate in_copy in_copy sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheadroom_diode headroom_gate headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * feedback pair
 xpair_in in vrefk ktail ktail sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice pair_out, sources into in
@@ -78,7 +89,7 @@ xsub_mirror hold sub_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=
 * held mirror
 xhold_diode hold hold hold_ground vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirror in hold hold_ground vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=100 ad=14.5 as=14.79 pd=29 ps=31.58 $ k = 100, long L for low off current
-xhold_zero hold hold_store vss sky130_fd_pr__res_high_po w=0.35 l=3000 $ 3 MOhm zero damps the slow loop at 10 nA
+xhold_zero hold hold_store vss sky130_fd_pr__res_high_po w=0.35 l=860 $ 0.8 MOhm, see below
 xhold_zero_bypass hold hold_store sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ keeps the zero resistor noise off in
 xhold_store0 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 60 pF in all
 xhold_store1 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -92,6 +103,9 @@ xhold_store8 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xhold_store9 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xhold_store10 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xhold_store11 hold_store hold_ground sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* At 10 nA the zero resistor's proportional path is what returns a small step, so a larger resistor
+* shortens the CSA decay. 0.8 MOhm keeps the 1/e decay above 60 us at the slow cold corner, at about
+* 30% overshoot. A larger C_K would damp better but slows the bleed after a gain switch too much.
 xhold_ground_leg hold_ground icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_ground_diode hold_ground hold_ground vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.4 V
 * The mirror sources sit about 0.4 V up, so the hold node can go below them and turn the mirror

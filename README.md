@@ -61,14 +61,40 @@ data/tp_table.csv, the nominal peaking time per code, from the transistors at tt
 | out | analog | Shaped pulse on a baseline of about 0.42 V |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
+## Benches
+
+| Bench | Charge | Prints | Rows |
+|---|---|---|---|
+| trim (command, benches/trim.py) | injection for the trim, exact 1 ns pulse for ENC | tp_hg_us, tp_lg_us, code_hg, code_lg, enc_e, tp_untrimmed_us | enc, enc_20p, tp_hg, tp_lg, tp_untrimmed |
+| pulse | injection, full scale | peak_v, tp_us, baseline_v | function_typical, function |
+| linearity | exact 1 ns pulses, six charges a gain | inl_pct | inl |
+| leakage | injection, full scale and 4 fC, at 0 and 10 nA | shift_mv, csa_dc_v, csa_headroom_v, peak_ratio, csa_decay_us | baseline, csa_dc, csa_headroom, peak_ratio, csa_decay |
+| powerup | none, supply ramp 0 to VDD in 10 us | settle_ms | startup |
+| csa_loop, shaper_loop | none, Tian's loop break | pm_deg | csa_pm, shaper_pm |
+| power | none, idle | power_uw | power |
+| repeat | exact pulses, full scale, 1 ms apart | repeat_ratio | repeat |
+| toggle | exact 20 fC pulse 1 ms after hg changes | toggle_ratio | toggle |
+
+shift_mv is printed only while the CSA output is inside its band (0.85 V up to VDD - 0.35 V)
+and the full-scale peak with leakage is within 10% of the one without, so a railed CSA
+fails the baseline row. The rows csa_dc, csa_headroom, peak_ratio, csa_decay, repeat and
+toggle are our own, in signoff/channel.toml. The planted fault tests/faults/weak_feedback.patch
+builds the held mirror with a gain of 20 and must fail the baseline row.
+
 ## Production trim
 
 At each gain, one pulse is measured at the default code 6 with the test charge (20 fC
 at high gain, 100 fC at low gain, through the injection). Its peaking time, divided by
 that gain's entry in data/tp_table.csv, scales the whole table, and the code whose
-predicted peaking time is nearest 1.00 us is loaded with that gain. The tools are in
-tools/shaping (`measure_pulse`, `TrimTable`, `pick_code`), and benches/trim.py runs the
-procedure on the transistors at each corner and mismatch sample.
+predicted peaking time is nearest 1.00 us is loaded with that gain. High gain is
+measured first. After hg changes, wait 1 ms before the next pulse, because the leakage
+feedback settles to the new tail current in that time (toggle row).
+
+The tools are in tools/shaping (`measure_pulse`, `TrimTable`, `pick_code`), and
+benches/trim.py runs the procedure on the transistors at each corner and mismatch
+sample. The ENC row comes from the same bench: the .noise output noise at the picked
+code divided by the peak per electron of an exact 1 ns current pulse in the detector
+model, because the injection capacitor moves with the MIM corner.
 
 ## Layout of the repository
 

@@ -86,10 +86,9 @@ whole recovery, and the held sink then overshoots by more than the vrefk branch 
 supply at zero leakage. A third pair device, gated by vrefk, is now mirrored out of the
 hold node, so the hold capacitor integrates the difference of two pair currents. The
 standing current becomes about I_K/3 on each side, the hold node is driven both ways at
-comparable currents, and the output shift between 0 and 10 nA fell to about 70 mV. The
-repeat bench (a second full-scale pulse 1 ms after the first) gives a ratio within
-0.3% of 1 at both gains, 0 and 10 nA, at every corner (signoff sim, repeat bench, each
-corner).
+comparable currents. The
+repeat row (a second full-scale pulse 1 ms after the first) covers it at both gains,
+0 and 10 nA, at every corner.
 
 ## Open 400 fF plate
 
@@ -98,3 +97,49 @@ node's noise into the input through the capacitor. The open plate is parked on i
 instead, which the CSA output follows within tens of mV, so closing the switch steps the
 output only slightly. The switch is a transmission gate, because a lone PMOS opened
 during full-scale pulses at ss_cold.
+
+## Dead time after a switch to high gain
+
+Settled at low gain and then switched to high gain, the tail falls fivefold while C_K
+still holds the low-gain sink. The CSA output rails high until C_K leaks away through
+the diode at pA currents, about 20 ms at tt, and a 20 fC pulse 1 ms after the switch
+came out at 7% of its normal peak (toggle bench, tt, first cut).
+
+A first fix drained the hold node with about 25 nA while the CSA output sits 0.13 V
+above the input. It brought the peak back, but the bleed never stopped. The held
+mirror's gate-drain capacitance (about 365 fF, against Cf = 100 fF) couples every step
+of the hold node into the input, and the coupled current (about 145 pA) was more than
+the pair can source at high gain (about 90 pA). A 12.7 nA bleed latched the same way.
+
+The fix in the circuit adds about 0.6 nA to the tail while the same flag is high, so
+the pair wins against the coupled current and the bleed stops by itself once the
+mirror is below what the pair supplies. The toggle row covers both directions at every corner.
+
+Still open: with a small leakage (1 nA) the first bleed step overshoots, and the CSA
+output sits below its band for about 3 ms after the switch (a run outside the sign-off,
+toggle bench at tt with leak = 1n). After a switch to low gain the CSA output is still
+about 0.12 V under its settled level 1 ms later, which the pulse does not notice.
+
+## CSA output above its band at ff_hot
+
+At ff_hot the input device's Vgs is small, the input sits 0.30 V below vdd, and the
+CSA output followed it to 1.57 V, 0.33 V below vdd, inside the PMOS cascode's headroom.
+The leakage bench then printed no baseline shift there, and the powerup bench never
+saw the output enter its band. A plain offset in the level shifters did not serve,
+because at ss_hot the output sits only about 40 mV above the band floor while the hold
+node recharges after power-up. A small sense device now compares the input replica
+with the cascode gate and draws current from the output lift only where the headroom
+is short: about 60 nA at ff_hot (the output 70 mV lower) and 10 nA or less elsewhere.
+
+## CSA decay at ss_cold
+
+The 1/e decay of the CSA output after 4 fC with 10 nA of leakage was 38 us at ss_cold
+against the 50 us of the first design review's rule (leakage bench). The cause is not
+low damping: the out level shifter's current sink is close to triode at ss_cold, so
+the shifter's gain is 2.3 instead of about 1 and the slow loop runs 2.3 times faster
+there. The zero resistor's proportional path sets the small-step return, so it was
+lowered from 3 to 0.8 MOhm. Short-channel shifters fixed the cause, but they lowered the
+CSA output during the hold node's slow recharge after power-up (about 250 ms at
+ss_cold) below its band, so they were not kept. ENC at tt rose from 207 to 211 e,
+because the zero resistor's noise reaches the input through the mirror's gate-drain
+capacitance. The overshoot after a small step at ss_cold stays near 30%.
