@@ -10,8 +10,8 @@ res_high_po divider. The sheet-resistance spread alone (+14% to -15% before
 temperature) is wider than the 0.38 to 0.46 V window that the shaper pair needs.
 
 Fix: vref is 7/30 of vdd from a res_high_po divider, so only the resistor ratio
-matters. It lands at 0.393 to 0.442 V over the five corners (bias block bench, plain
-ngspice DC at each corner). vref therefore follows the supply, which the shaper
+matters. It lands at 0.393 to 0.442 V over the five corners (a DC run of the bias block
+alone at each corner, outside the sign-off). vref therefore follows the supply, which the shaper
 baseline follows too.
 
 ## Filter resistor on vref
@@ -27,7 +27,7 @@ The first tail chain used devices of different widths, and the kit's width bins 
 each weak-inversion ratio by 10 to 40% across corners. The chain is now counted in unit
 devices (w = 1 um, l from 8 to 20 um) in parallel and in series, and the stack counts
 were set by simulation. I_K lands at 0.199 to 0.209 nA (high gain) and 0.964 to 1.005
-nA (low gain) over the corners.
+nA (low gain) over the corners, in the same block-level runs.
 
 ## Shaper amplifier delay
 
@@ -41,7 +41,7 @@ channel lands near code 6, and the trim table holds the delay.
 ## Shaper noise above its budget
 
 The plan gave the shaper about 70 e at 4 pF. The first cut gives about 0.30 mV rms at
-the output, or about 97 e. Rin and Rf alone give 0.225 mV, which is the kT/C floor of
+the output, or about 97 e, in a run of the shaper alone with an ideal input step. Rin and Rf alone give 0.225 mV, which is the kT/C floor of
 Cin = 1.5 pF and Cf_sh = 0.3 pF, and the folding sinks add most of the rest. The
 channel's ENC stays inside its limit with this (see the enc row), so the capacitors
 stay as they are for now. Doubling Cin and Cf_sh with half the resistance would bring
@@ -54,7 +54,10 @@ W = 600 um, L = 1 um reaches only 1.42 mS at tt, which is the weak-inversion lim
 that current. A shorter channel would raise the input level at ff_hot, where the input
 already sits at VDD - 0.30 V and the feedback tail needs headroom above it, so L stays
 at 1 um. The white-noise term grows accordingly, and the CSA's finite gain into Rin
-costs about 4.5% of the high-gain charge at 1 us.
+costs about 4.5% of the high-gain charge at 1 us. ENC lands at 183 to 256 e over the
+corners in the sign-off run named in the README, a little above the plan's 250 e goal
+at ff_hot and inside the 300 e limit. The shaper's 97 e (see the note on shaper noise above) is the
+other part of the excess.
 
 ## High-gain full-scale peak at the edge of its window
 
