@@ -143,6 +143,11 @@ the shifter's gain is 2.3 instead of about 1 and the slow loop runs 2.3 times fa
 there. The zero resistor's proportional path sets the small-step return, so it was
 lowered from 3 to 0.8 MOhm. Short-channel shifters fixed the cause, but they lowered the
 CSA output during the hold node's slow recharge after power-up (about 250 ms at
-ss_cold) below its band, so they were not kept. ENC at tt rose from 207 to 211 e,
+ss_cold) below its band, so they were not kept. A second attempt lowered the output
+with a longer out lift and used a 0.5 MOhm zero with 90 pF of C_K. It fixed both misses,
+but the larger C_K slowed the hold bleed so that the switch to high gain failed at ff_hot
+(toggle ratio 0.62), and the 63 mV offset left the output under its band floor after
+power-up at ss_hot (124 ms). The third attempt, now in the circuit, keeps 60 pF and puts
+the offset into the headroom trim above, which acts at ff_hot only. ENC at tt rose from 207 to 211 e,
 because the zero resistor's noise reaches the input through the mirror's gate-drain
 capacitance. The overshoot after a small step at ss_cold stays near 30%.
