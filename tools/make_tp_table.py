@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from shaping.channel_run import ROOT, Setup, SimulationError, injected_pulse  # noqa: E402
 
-CELLS = ("csa", "shaper", "bias", "inject")
+CELLS = ("csa", "csa_bias", "shaper", "bias", "inject")
 CODES = range(16)
 
 

@@ -1,0 +1,85 @@
+* CSA bias: replicas, filtered gate lines and the feedback level shifters
+.subckt csa_bias out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
++ out_shifted hold_ground vdd vss
+
+* bias from icsa
+xbias_diode icsa icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA reference, long L for matching
+xnbias_leg nbias icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* fold sink bias
+xsink_leg sink_bias icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_replica sink_bias sink_bias sink_replica_foot vss sky130_fd_pr__nfet_01v8 w=11.54 l=4 ad=3.347 as=3.347 pd=23.66 ps=23.66 $ sink scaled by 1/26
+xsink_replica_degen sink_replica_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=227 $ 26 x the sink degeneration
+xsink_filter sink_bias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=4000 $ 4 MOhm
+xsink_bypass0 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each
+xsink_bypass1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xsink_bypass2 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xsink_bypass3 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* The sink mirrors its bias 26:1, so the diode noise would reach the fold node 26 times over.
+* The RC above puts its corner near 2 kHz, well below the shaping band.
+
+* output load bias
+xload_replica_sink load_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_replica load_bias load_bias load_replica_head vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load scaled by 1/6
+xload_replica_degen vdd load_replica_head vss sky130_fd_pr__res_high_po w=2.85 l=104 $ 6 x the load degeneration
+xload_filter load_bias load_gate vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xload_bypass0 vdd load_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xload_bypass1 vdd load_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* cascode biases
+xncasc_leg ncasc_bias icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncasc_replica ncasc_bias ncasc_bias ncasc_foot vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode scaled by 1/6
+xncasc_level ncasc_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=260 $ sets the fold node near 0.3 V
+xncasc_filter ncasc_bias ncasc_gate vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xncasc_bypass0 ncasc_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xncasc_bypass1 ncasc_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xpcasc_level vdd pcasc_head vss sky130_fd_pr__res_high_po w=1.41 l=156 $ sets the load drain 0.18 V below vdd
+xpcasc_replica pcasc_bias pcasc_bias pcasc_head pcasc_head sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode scaled by 1/6
+xpcasc_sink pcasc_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcasc_filter pcasc_bias pcasc_gate vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xpcasc_bypass vdd pcasc_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* feedback references
+* The pair gates sit one pfet_01v8 Vgs below ktail, and ktail must stay just above in. Both shifters
+* below are the same device, so vrefk tracks in and the pair, and out settles close to in.
+xin_replica in_copy in_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input device at 1/100
+xin_replica_sink in_copy nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+xvrefk_shift vrefk vrefk_foot in_copy in_copy sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ 0.2 uA
+xvrefk_lift vrefk vrefk_mid vss sky130_fd_pr__res_high_po w=0.35 l=1450 $ lifts vrefk to keep ktail 0.1 V above in
+xvrefk_lift_lg vrefk_mid vrefk_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
+xvrefk_lift_switch vrefk_mid lg vrefk_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrefk_sink vrefk_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_shift out_shifted out_foot out out sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ matches vrefk_shift
+xout_lift out_shifted out_mid vss sky130_fd_pr__res_high_po w=0.35 l=1450
+xout_lift_lg out_mid out_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
+xout_lift_switch out_mid lg out_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* At low gain the tail is five times larger. Shorting part of both lifts keeps ktail below vdd - 0.25 V.
+
+* headroom trim
+* Where the input device's Vgs is small (fast and hot), in sits only 0.3 V below vdd and out follows
+* it into the PMOS cascode's headroom. The sense device compares in_copy with the cascode gate and
+* there draws about 60 nA from the out lift, which sets out about 70 mV lower. At the other corners
+* it draws 10 nA or less and out moves 15 mV or less. Its current carries no signal, so the hold loop
+* gain is unchanged.
+xheadroom_sense headroom_gate pcasc_gate in_copy in_copy sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheadroom_diode headroom_gate headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* mirror source level
+xhold_ground_leg hold_ground icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_ground_diode hold_ground hold_ground vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.4 V
+* The mirror sources sit about 0.4 V up, so the hold node can go below them and turn the mirror
+* fully off at the fast hot corner.
+
+* gain select
+xlg_p lg hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlg_n lg hg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire-load estimates, the lines to the drawn core
+cwire_vrefk vrefk vss 10f
+cwire_out_shifted out_shifted vss 10f
+cwire_hold_ground hold_ground vss 10f
+.ends csa_bias
