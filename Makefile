@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: test sim deps unit table
+.PHONY: test sim deps unit table enc-schematic
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,3 +22,7 @@ sim: deps
 # nominal peaking time per code, from the transistors at tt
 table: deps
 	$(PYTHON) tools/make_tp_table.py
+
+# ENC at every corner on the schematic alone, for the README beside the extracted figures
+enc-schematic: deps
+	signoff sim $(CONFIG) trim --schematic

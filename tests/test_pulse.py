@@ -86,3 +86,11 @@ def test_short_row_is_refused(tmp_path):
     path.write_text("time v(out)\n0 0.4\n1e-9\n2e-9 0.4\n3e-9 0.4\n")
     with pytest.raises(WaveformError, match="columns"):
         read_wrdata(path)
+
+
+@pytest.mark.parametrize("step", [20e-9, 100e-9])
+def test_coarse_record_keeps_peak_and_time(step):
+    time = np.arange(0, 6e-6, step)
+    figures = measure_pulse(time, crrc(time), ARRIVAL)
+    assert figures.peak == pytest.approx(GAIN, rel=1e-4)
+    assert figures.peaking_time == pytest.approx(TAU, rel=1e-4)

@@ -1,6 +1,7 @@
 """Integral nonlinearity of peak against charge."""
 
 import numpy as np
+from scipy.stats import linregress
 
 from .waveform import WaveformError
 
@@ -20,7 +21,8 @@ def inl_percent(charges, peaks, full_scale):
     if full_scale <= 0:
         raise WaveformError("full scale must be positive")
 
-    slope, offset = np.polyfit(charges, peaks, 1)
+    line = linregress(charges, peaks)
+    slope, offset = line.slope, line.intercept
     if slope <= 0:
         raise WaveformError("peak does not rise with charge")
     residual = peaks - (slope * charges + offset)

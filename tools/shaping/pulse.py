@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from .waveform import WaveformError
 
@@ -61,7 +62,7 @@ def measure_pulse(time, value, arrival, min_peak=1e-3):
 
 
 def _vertex(time, signal, top):
-    """Refine the sampled maximum with a parabola through the flat top."""
+    """Refine the sampled maximum with a cubic spline through the flat top."""
     largest = signal[top]
     low = top
     while low > 0 and signal[low - 1] >= 0.995 * largest:
@@ -69,17 +70,13 @@ def _vertex(time, signal, top):
     high = top
     while high < signal.size - 1 and signal[high + 1] >= 0.995 * largest:
         high += 1
-    low, high = max(low - 1, 0), min(high + 1, signal.size - 1)
-    if high - low < 2:
+    low, high = max(low - 2, 0), min(high + 2, signal.size - 1)
+    if high - low < 3:
         return float(time[top]), float(largest)
 
-    origin = time[top]
-    span = time[high] - time[low]
-    x = (time[low : high + 1] - origin) / span
-    curvature, slope, offset = np.polyfit(x, signal[low : high + 1], 2)
-    if curvature >= 0:
-        return float(time[top]), float(largest)
-    vertex = -slope / (2 * curvature)
-    if not time[low] <= origin + vertex * span <= time[high]:
-        return float(time[top]), float(largest)
-    return float(origin + vertex * span), float(offset - slope**2 / (4 * curvature))
+    spline = CubicSpline(time[low : high + 1], signal[low : high + 1])
+    candidates = [float(time[top])]
+    candidates += [float(root) for root in spline.derivative().roots(extrapolate=False)]
+    values = [float(spline(moment)) for moment in candidates]
+    best = int(np.argmax(values))
+    return candidates[best], values[best]
