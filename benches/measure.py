@@ -25,11 +25,15 @@ CSA_FLOOR = 0.85
 CSA_HEADROOM = 0.35
 
 
-def csa_band():
+def supply():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not vdd:
         raise WaveformError("SIGNOFF_VDD is not set")
-    return CSA_FLOOR, float(vdd) - CSA_HEADROOM
+    return float(vdd)
+
+
+def csa_band():
+    return CSA_FLOOR, supply() - CSA_HEADROOM
 
 
 def run_folder():
@@ -48,11 +52,15 @@ def record(name, vectors=("v(out)",)):
 
 
 def pulse(_args):
-    wave = record("pulse.txt")
+    wave = record("pulse.txt", ("v(out)", "v(xdut.csa_out)"))
     figures = measure_pulse(wave["time"], wave["v(out)"], ARRIVAL)
+    before = wave["time"] < ARRIVAL
+    csa_dc = float(np.mean(wave["v(xdut.csa_out)"][before]))
     print(f"peak_v = {figures.peak:.5f}")
     print(f"tp_us = {figures.peaking_time * 1e6:.5f}")
     print(f"baseline_v = {figures.baseline:.5f}")
+    print(f"csa_dc_v = {csa_dc:.5f}")
+    print(f"csa_headroom_v = {supply() - csa_dc:.5f}")
 
 
 def linearity(args):

@@ -118,3 +118,32 @@ def test_garbled_final_levels_fail(tmp_path):
     assert code != 0
     assert "settle_ms" not in figures
     assert "two numbers" in error
+
+
+def pulse_case(folder, peak=0.78, baseline=0.418, csa=1.29):
+    time = np.linspace(0, 5e-6, 2501)
+    step = np.where(time >= 1e-6, -0.4 * (1 - np.exp(-(time - 1e-6) / 40e-9)), 0.0)
+    write(folder, "pulse.txt", {
+        "time": time,
+        "v(out)": crrc(time, peak, baseline),
+        "v(xdut.csa_out)": csa + step,
+    })
+
+
+def test_pulse_figures(tmp_path):
+    pulse_case(tmp_path)
+    code, figures, _ = run(tmp_path, "pulse")
+    assert code == 0
+    assert figures["peak_v"] == [pytest.approx(0.78, rel=2e-3)]
+    assert figures["tp_us"] == [pytest.approx(1.0, rel=5e-3)]
+    assert figures["baseline_v"] == [pytest.approx(0.418, abs=1e-4)]
+    assert figures["csa_dc_v"] == [pytest.approx(1.29, abs=1e-4)]
+    assert figures["csa_headroom_v"] == [pytest.approx(0.51, abs=1e-4)]
+
+
+def test_pulse_without_csa_record_fails(tmp_path):
+    time = np.linspace(0, 5e-6, 2501)
+    write(tmp_path, "pulse.txt", {"time": time, "v(out)": crrc(time, 0.78, 0.418)})
+    code, figures, error = run(tmp_path, "pulse")
+    assert code != 0
+    assert "v(xdut.csa_out)" in error
