@@ -1,8 +1,9 @@
 # retuned-shaper: tests, sign-off and the typical run
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
+CROSSING_JOBS ?= 2
 
-.PHONY: test sim deps unit table
+.PHONY: test sim deps unit table crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,3 +23,9 @@ sim: deps
 # nominal peaking time per code, from the transistors at tt
 table: deps
 	$(PYTHON) tools/make_tp_table.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; figures in build/crossings.log
+crossings:
+	mkdir -p build
+	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
+		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status

@@ -1,14 +1,16 @@
 * retuned-shaper shaper: CR-RC stage with a four-bit peaking-time trim
 .subckt shaper in out fb trim0 trim1 trim2 trim3 ishaper vref vdd vss
 
-* Every resistor length follows tau_scale, and tau0 follows it within about 1 %. With tau_scale
-* at 1 the code-0 time constant is 0.75 us. The value 0.822 makes up for the amplifier and CSA
-* delays and puts the channel's peaking time at code 6 near 1.0 us.
+* Every resistor length follows tau_scale. The main legs are about 12.8 units, so code 15 has
+* 2.17 times the RC of code 0. With the fixed delay of the CSA and the amplifier (about 0.19 us)
+* the peaking time at tt runs from 0.75 us at code 0 to 1.40 us at code 15, and code 6 is near
+* 1.0 us. That covers RC spreads of 0.71 to 1.34, which the slow end needs for high passives
+* with fast transistors at 85 C and the fast end for low passives with slow transistors at -20 C.
 * Rf and Cf_sh are 5% above and below the plain G of 5.4, so the high-gain full-scale peak
 * clears the charge lost to the CSA's finite gain into Rin.
-.param tau_scale=0.822
-.param in_unit={28.14*tau_scale} in_main={124.5*tau_scale}
-.param fb_unit={162.6*tau_scale} fb_main={704.9*tau_scale}
+.param tau_scale=1.024
+.param in_unit={28.14*tau_scale} in_main={90.85*tau_scale}
+.param fb_unit={162.6*tau_scale} fb_main={514.4*tau_scale}
 
 * bias diode, five 1 uA units
 xdiode0 ishaper ishaper vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps ishaper well above the sink compliance
@@ -108,7 +110,7 @@ xrin3g in4f in4g vss sky130_fd_pr__res_high_po w=0.35 l={in_unit}
 xrin3h in4g in4 vss sky130_fd_pr__res_high_po w=0.35 l={in_unit}
 xbypass_in3 in3 bypass3 in4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-xrinma in4 inma vss sky130_fd_pr__res_high_po w=0.35 l={in_main} $ main part, 17.24 units in four legs
+xrinma in4 inma vss sky130_fd_pr__res_high_po w=0.35 l={in_main} $ main part, about 12.8 units in four legs
 xrinmb inma inmb vss sky130_fd_pr__res_high_po w=0.35 l={in_main}
 xrinmc inmb inmc vss sky130_fd_pr__res_high_po w=0.35 l={in_main}
 xrinmd inmc coupled vss sky130_fd_pr__res_high_po w=0.35 l={in_main}
@@ -135,7 +137,7 @@ xrfb3g fb4f fb4g vss sky130_fd_pr__res_high_po w=0.35 l={fb_unit}
 xrfb3h fb4g fb4 vss sky130_fd_pr__res_high_po w=0.35 l={fb_unit}
 xbypass_fb3 fb3 bypass3 fb4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-xrfbma fb4 fbma vss sky130_fd_pr__res_high_po w=0.35 l={fb_main} $ main part, 17.24 units in four legs
+xrfbma fb4 fbma vss sky130_fd_pr__res_high_po w=0.35 l={fb_main} $ main part, about 12.8 units in four legs
 xrfbmb fbma fbmb vss sky130_fd_pr__res_high_po w=0.35 l={fb_main}
 xrfbmc fbmb fbmc vss sky130_fd_pr__res_high_po w=0.35 l={fb_main}
 xrfbmd fbmc fb vss sky130_fd_pr__res_high_po w=0.35 l={fb_main}
