@@ -151,3 +151,29 @@ power-up at ss_hot (124 ms). The third attempt, now in the circuit, keeps 60 pF 
 the offset into the headroom trim above, which acts at ff_hot only. ENC at tt rose from 207 to 211 e,
 because the zero resistor's noise reaches the input through the mirror's gate-drain
 capacitance. The overshoot after a small step at ss_cold stays near 30%.
+
+## Trim range at the crossings
+
+The crossings run (doc/crossings.md) took the trim to both ends of its range. Low passives
+with slow transistors at -20 C picked code 15 at both gains and left 0.948 us at low gain,
+under the 0.95 us limit. High passives with fast transistors at 85 C picked code 0 and left
+1.0485 us at high gain, 0.15% inside the limit. The fixed delay of the CSA and the shaper
+amplifier (about 0.19 us, see the note on the shaper amplifier delay) had shrunk the
+peaking-time span from code 0 to code 15 to 1.66, while those two crossings need about 1.8
+and the mismatch and the code step need a little more.
+
+The main legs of Rin and Rf are now 27% shorter (about 12.8 units instead of 17.24), and
+tau_scale rose from 0.822 to 1.024 so that code 6 stays near 1.0 us. At tt the peaking time
+now runs from 0.746 to 1.401 us (high gain), a span of 1.88, and data/tp_table.csv was made
+again (`make table`). Both crossings land within 3% of 1.00 us, with mismatch too. The
+price is a coarser step at the short end: 5.3% at code 0 against 4.0% before, so a corner
+that falls between codes 2 and 3 (ss_cold) now trims to 0.965 us in its worst sample
+instead of 0.970 us.
+
+After the change, at the five signed-off corners (`taskset -c 4-5 signoff sim -j 2
+signoff/channel.toml trim pulse shaper_loop csa_loop linearity` and `... leakage repeat
+toggle power`, 2026-12-23): tp_hg 0.965 to 1.016 us and tp_lg 0.970 to 1.009 us with
+mismatch, ENC 182 to 257 e, shaper phase margin at least 84.5 degrees. Every other row moved
+by less than 1% from the README's figures, except the INL at 0.385% against 0.372% (ff_cold,
+high gain). The powerup bench was not rerun. Its settling time comes from the CSA's hold
+node over milliseconds, and the change moves only the shaper's microsecond time constants.
