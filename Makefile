@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: test sim deps unit table
+.PHONY: test sim deps unit table layout plot
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -10,9 +10,17 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off; its last line is the verdict
-test: unit
-	signoff run $(CONFIG)
+# the drawn CSA core, from its script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/csa.tcl
+
+# the plot of the core for the documents
+plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/csa.gds doc/csa_layout.png --width 700
+
+# the drawn core's own sign-off, then the channel's; each prints its verdict last
+test: layout unit
+	signoff run signoff/csa.toml; core=$$?; signoff run $(CONFIG); exit $$((core || $$?))
 
 # the channel at typical: one full-scale pulse per gain, then the production trim
 sim: deps

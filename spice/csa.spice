@@ -98,8 +98,4 @@ xout_load_low2 out out_load_plate sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xout_load_low3 out out_load_plate sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xout_load_switch out_load_plate lg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xout_load_park out_load_plate lg out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire-load estimates
-cwire_in in vss 50f
-cwire_out out vss 20f
 .ends csa

@@ -1,0 +1,468 @@
+# CSA core layout: kit device generators in rows, one straight metal2 track per net
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach stale [glob -nocomplain *.mag] { file delete $stale }
+
+load csa
+units internal
+snap internal
+box values 0 0 0 0
+
+# Units and painting
+
+# internal units are 5 nm
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# via stacks centred on x, y
+proc via1 {x y {m1 vertical}} {
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$m1 eq "vertical"} {
+        paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        paint_box m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+    paint_box m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    paint_box m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box m3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    paint_box m4 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+}
+
+# Generated cells
+
+# Every generated cell is written out at once and read back, so that its
+# terminals are found from its own geometry rather than from copies of the
+# generator's rules.
+proc generate {device args} {
+    global generated
+    if {[info exists generated([list $device {*}$args])]} {
+        return $generated([list $device {*}$args])
+    }
+    set params [dict merge [sky130::${device}_defaults] $args]
+    set cell [magic::gencell_makecell sky130::$device {*}$params]
+    writeall force $cell
+    set shapes [dict create]
+    set layer ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] ne "rect" || $layer in {checkpaint ""}} continue
+        dict lappend shapes $layer [lmap v [lrange $line 1 4] {expr {$v / 200.0}}]
+    }
+    close $file
+    set generated([list $device {*}$args]) [list $cell $shapes]
+    return [list $cell $shapes]
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc all_rects {shapes} {
+    set all {}
+    dict for {layer rects} $shapes { lappend all {*}$rects }
+    return $all
+}
+
+# Rows and tracks
+#
+# A row is filled from left to right. Each device leaves pins, the points
+# where a metal3 strap (metal4 for a MIM top plate) starts and runs up to the
+# net's track in the band above the row.
+
+set row(x) 1
+set row(y) 0
+set row(top) 0
+set row(pins) {}
+set gap 2.4
+set bands {}
+
+proc row_start {y} {
+    global row
+    set row(x) 1
+    set row(y) $y
+    set row(top) $y
+    set row(pins) {}
+}
+
+# place a generated cell with its lower left corner at the row cursor
+proc put {generated} {
+    global row gap
+    lassign $generated cell shapes
+    lassign [bounds [all_rects $shapes]] x1 y1 x2 y2
+    set dx [expr {$row(x) - $x1}]
+    set dy [expr {$row(y) - $y1}]
+    box values [u $dx] [u $dy] [u $dx] [u $dy]
+    getcell $cell child 0 0
+    set row(x) [expr {$row(x) + $x2 - $x1 + $gap}]
+    set row(top) [expr {max($row(top), $row(y) + $y2 - $y1)}]
+    return [list $dx $dy $x1 $y1 $x2 $y2]
+}
+
+proc skip {width} {
+    global row
+    set row(x) [expr {$row(x) + $width}]
+}
+
+proc pin {net kind x y} {
+    global row
+    lappend row(pins) [list $net $kind $x $y]
+}
+
+# close the row: one track per net above it, straps from the pins
+proc row_end {} {
+    global row bands
+    set nets {}
+    foreach p $row(pins) {
+        set net [lindex $p 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set base [expr {$row(top) + 2.0}]
+    set tracks [dict create]
+    set i 0
+    foreach net $nets {
+        dict set tracks $net [expr {$base + 0.6 + 1.2 * $i}]
+        incr i
+    }
+    set ends [dict create]
+    foreach p $row(pins) {
+        lassign $p net kind x y
+        set ty [dict get $tracks $net]
+        if {$kind eq "m1"} { via1 $x $y horizontal }
+        if {$kind in {m1 m2}} { via2 $x $y }
+        if {$kind eq "m4"} {
+            paint_box m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$ty + 0.5}]
+            via3 $x $ty
+        } else {
+            paint_box m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        }
+        via2 $x $ty
+        dict lappend ends $net $x
+    }
+    dict for {net xs} $ends {
+        set ty [dict get $tracks $net]
+        set x1 [expr {min([::tcl::mathfunc::min {*}$xs] - 0.5, 0)}]
+        set x2 [expr {max([::tcl::mathfunc::max {*}$xs] + 0.5, 1.0)}]
+        paint_box m2 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
+    }
+    lappend bands $tracks
+    return [expr {$base + 1.2 * [llength $nets] + 2.0}]
+}
+
+# Join the tracks of a net in every band with a metal3 trunk left of the
+# devices, and label the ports on their lowest track.
+proc trunks {ports} {
+    global bands
+    set seen [dict create]
+    foreach tracks $bands {
+        dict for {net y} $tracks { dict lappend seen $net $y }
+    }
+    set column 0
+    dict for {net ys} $seen {
+        set y1 [::tcl::mathfunc::min {*}$ys]
+        if {[llength $ys] > 1} {
+            set x [expr {-1.5 - 1.0 * $column}]
+            incr column
+            foreach y $ys {
+                paint_box m2 $x [expr {$y - 0.25}] 0 [expr {$y + 0.25}]
+                via2 $x $y
+            }
+            paint_box m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [::tcl::mathfunc::max {*}$ys]
+        }
+        if {$net in $ports} {
+            box values [u 0] [u [expr {$y1 - 0.25}]] [u 0.5] [u [expr {$y1 + 0.25}]]
+            label $net FreeSans 0.5 0 0 0 c m2
+            port make
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $seen $net]} { error "port $net has no track" }
+    }
+}
+
+# Devices
+
+# A transistor: drains on a metal2 bar above the strip centres and sources on
+# one below, gate pads tied on metal1 along the top, body from the top side of
+# the generator's guard ring. A single finger takes its drain out to the left
+# and its source to the right on metal1 instead.
+#
+# Magic keeps two stacked contacts but not three, so no via1 is placed over a
+# generator's licon and mcon together. On fingers the diffusion contacts cover
+# only the middle of the strip and the vias sit beyond them.
+proc mos {device w l nf drain gate source body args} {
+    set extra [expr {$nf > 1 ? {diffcov 40} : {}}]
+    set generated [generate $device w $w l $l nf $nf topc 1 botc 0 viagt 100 {*}$extra {*}$args]
+    lassign [put $generated] dx dy x1 y1 x2 y2
+    set shapes [lindex $generated 1]
+    set taps {}
+    foreach type {nsubdiffcont psubdiffcont} {
+        if {[dict exists $shapes $type]} { lappend taps {*}[dict get $shapes $type] }
+    }
+    set ring [lindex [lsort -real -index 3 $taps] end]
+    set ring_y [expr {$dy + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    # strips come in pieces where the contacts change
+    set pieces [dict create]
+    set pads {}
+    foreach r [dict get $shapes viali] {
+        lassign $r a b c e
+        if {abs($dy + ($b + $e) / 2.0 - $ring_y) < 0.05} continue
+        if {[lsearch -exact [dict get $shapes polycont] $r] >= 0} {
+            lappend pads $r
+        } else {
+            dict lappend pieces [expr {$a + $c}] $r
+        }
+    }
+    set strips {}
+    foreach key [lsort -real [dict keys $pieces]] {
+        lappend strips [bounds [dict get $pieces $key]]
+    }
+    set pads [lsort -real -index 0 $pads]
+    set cy [expr {$dy + ([lindex $strips 0 1] + [lindex $strips 0 3]) / 2.0}]
+    set left [expr {$dx + $x1 - 0.7}]
+    set right [expr {$dx + $x2 + 0.7}]
+    set xs {}
+    foreach r $strips { lappend xs [expr {$dx + ([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+
+    # drains and sources
+    if {$nf == 1} {
+        paint_box m1 $left [expr {$cy - 0.15}] [lindex $xs 0] [expr {$cy + 0.15}]
+        paint_box m1 [lindex $xs 1] [expr {$cy - 0.15}] $right [expr {$cy + 0.15}]
+        pin $drain m1 $left $cy
+        pin $source m1 $right $cy
+    } else {
+        set offset [expr {0.3 * $w}]
+        set drains {}
+        set sources {}
+        set i 0
+        foreach x $xs {
+            if {$i % 2 == 0} {
+                via1 $x [expr {$cy + $offset}]
+                lappend drains $x
+            } else {
+                via1 $x [expr {$cy - $offset}]
+                lappend sources $x
+            }
+            incr i
+        }
+        paint_box m2 $left [expr {$cy + $offset - 0.13}] [lindex $drains end] [expr {$cy + $offset + 0.13}]
+        paint_box m2 [lindex $sources 0] [expr {$cy - $offset - 0.13}] $right [expr {$cy - $offset + 0.13}]
+        pin $drain m2 $left [expr {$cy + $offset}]
+        pin $source m2 $right [expr {$cy - $offset}]
+    }
+
+    # gate bar, its via between pads or beside a single one
+    set pad_y1 [expr {$dy + [lindex $pads 0 1] - 0.03}]
+    set pad_y2 [expr {$dy + [lindex $pads 0 3] + 0.03}]
+    set pad_x1 [expr {$dx + [lindex $pads 0 0] - 0.06}]
+    set pad_x2 [expr {$dx + [lindex $pads end 2] + 0.06}]
+    if {$nf == 1} {
+        set xg [expr {$pad_x1 - 0.35}]
+    } else {
+        set xg [expr {$dx + ([lindex $pads 0 2] + [lindex $pads 1 0]) / 2.0}]
+    }
+    paint_box m1 [expr {min($pad_x1, $xg - 0.2)}] $pad_y1 $pad_x2 $pad_y2
+    pin $gate m1 $xg [expr {($pad_y1 + $pad_y2) / 2.0}]
+
+    # body through a stub above the ring
+    set xb [expr {$xg + 1.0}]
+    set yb [expr {$ring_y + 0.7}]
+    paint_box m1 [expr {$dx + [lindex $ring 0]}] [expr {$ring_y - 0.15}] [expr {$xb + 0.15}] [expr {$ring_y + 0.15}]
+    paint_box m1 [expr {$xb - 0.15}] $ring_y [expr {$xb + 0.15}] $yb
+    pin $body m1 $xb $yb
+}
+
+# A poly resistor of nx equal segments joined in series on metal1. The ends
+# leave on metal1 stubs beyond the end contacts, clear of their mcons, and
+# the body from the left side of the guard ring.
+proc resistor {w l nx a b body} {
+    set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set generated [generate $device w $w l $l nx $nx viagl 100]
+    lassign [put $generated] dx dy
+    set shapes [lindex $generated 1]
+    set segments {}
+    foreach {first second} [lsort -real -index 0 [dict get $shapes xpolycontact]] {
+        set pair [lsort -real -index 1 [list $first $second]]
+        lappend segments [lmap r $pair {list [expr {$dx + [lindex $r 0]}] [expr {$dy + [lindex $r 1]}] \
+            [expr {$dx + [lindex $r 2]}] [expr {$dy + [lindex $r 3]}]}]
+    }
+
+    # links, alternately at the top and the bottom
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set side [expr {$i % 2 == 0 ? 1 : 0}]
+        lassign [lindex $segments $i $side] xa ya xc yc
+        lassign [lindex $segments [expr {$i + 1}] $side] xb - xd
+        set y [expr {($ya + $yc) / 2.0}]
+        paint_box m1 [expr {($xa + $xc) / 2.0}] [expr {$y - 0.15}] [expr {($xb + $xd) / 2.0}] [expr {$y + 0.15}]
+    }
+
+    # ends: the first segment's bottom and the last one's free side
+    set last_side [expr {($nx - 1) % 2 == 0 ? 1 : 0}]
+    set ends [list [list $a [lindex $segments 0 0] 0] [list $b [lindex $segments end $last_side] $last_side]]
+    set shift [expr {$nx == 1 ? 0.7 : 0}]
+    foreach end $ends sign {-1 1} {
+        lassign $end net rect side
+        lassign $rect x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0 + $sign * $shift}]
+        set y [expr {$side ? $y2 + 0.3 : $y1 - 0.3}]
+        paint_box m1 [expr {$x - 0.15}] [expr {($y1 + $y2) / 2.0}] [expr {$x + 0.15}] $y
+        pin $net m1 $x $y
+    }
+
+    # body from the left side of the ring
+    set ring [lindex [lsort -real -index 0 [dict get $shapes psubdiffcont]] 0]
+    set ring_x [expr {$dx + ([lindex $ring 0] + [lindex $ring 2]) / 2.0}]
+    set yb [expr {$dy + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    paint_box m1 [expr {$ring_x - 0.7}] [expr {$yb - 0.15}] $ring_x [expr {$yb + 0.15}]
+    pin $body m1 [expr {$ring_x - 0.7}] $yb
+}
+
+# A MIM column of ny units with plates joined by the generator. The top plate
+# leaves on metal4 at the left, the bottom plate on metal3 at the right.
+proc mim {w l ny top bottom} {
+    set generated [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l ny $ny]
+    lassign [put $generated] dx dy
+    set shapes [lindex $generated 1]
+    lassign [bounds [dict get $shapes mimcapcontact]] cx1 cy1 cx2 cy2
+    lassign [bounds [dict get $shapes metal3]] mx1 my1 mx2 my2
+    pin $top m4 [expr {$dx + $cx1 + 1.0}] [expr {$dy + $cy2 - 1.0}]
+    pin $bottom m3 [expr {$dx + ($cx2 + $mx2) / 2.0 - 0.3}] [expr {$dy + $my2 - 0.3}]
+}
+
+# Amplifier
+#
+# Rows from the bottom: the feedback and load MIMs, the NMOS side of the
+# folded cascode with the switches, then the PMOS side with the input device.
+proc amplifier {y} {
+    set nmos sky130_fd_pr__nfet_01v8
+    set pmos sky130_fd_pr__pfet_01v8
+
+    # 400 fF as four units of Cf, two on each side of it
+    row_start $y
+    foreach plate {cf_low_plate cf_low_plate fb cf_low_plate cf_low_plate} {
+        mim 6.92 6.92 1 in $plate
+    }
+    skip 4
+    foreach plate {out_load_plate out_load_plate vss out_load_plate out_load_plate} {
+        if {$plate eq "vss"} {
+            mim 18 18 1 out vss
+        } else {
+            mim 19.5 19.5 1 out $plate
+        }
+    }
+    set y [row_end]
+
+    row_start $y
+    mos $nmos 10 4 30 fold sink_gate sink_foot vss
+    resistor 2.85 7.5 1 sink_foot vss vss
+    mos $nmos 6 1 4 out ncasc_gate fold vss
+    resistor 2.85 16.3 1 vdd load_head vss
+    mos $nmos 10 0.15 1 out_load_plate lg vss vss
+    mos $nmos 2 0.15 1 cf_low_plate lg fb vss
+    mos $nmos 0.5 0.15 1 lg hg vss vss
+    set y [row_end]
+
+    row_start $y
+    mos ${pmos}_lvt 10 1 60 fold in vdd vdd
+    mos $pmos 10 1 24 load_drain load_gate load_head vdd
+    mos $pmos 12 1 16 out pcasc_gate load_drain load_drain
+    mos $pmos 20 0.5 1 in in out vdd
+    mos $pmos 5 0.15 1 cf_low_plate hg fb vdd
+    mos $pmos 1 0.15 1 cf_low_plate lg in vdd
+    mos $pmos 1 0.15 1 out_load_plate lg out vdd
+    mos $pmos 1 0.15 1 lg hg vdd vdd
+    return [row_end]
+}
+
+# Discharge path
+#
+# The feedback pair and the hold bleed, the held mirror in five rows with its
+# diode in the middle one, and the hold capacitor.
+proc discharge {y} {
+    set nmos sky130_fd_pr__nfet_01v8
+    set pmos sky130_fd_pr__pfet_01v8
+
+    row_start $y
+    mos $nmos 0.5 4 1 sub_gate sub_gate vss vss
+    mos $nmos 0.5 4 1 hold sub_gate vss vss
+    mos $nmos 1 20 1 rail_flag nbias vss vss
+    mos $nmos 1 8 1 hold rail_flag bleed_top vss
+    mos $nmos 1 20 1 bleed_top nbias bleed_mid vss
+    mos $nmos 1 20 1 bleed_mid nbias vss vss
+    mos $nmos 1 4 1 boost_gate rail_flag boost_foot vss
+    mos $nmos 1 20 1 boost_foot nbias vss vss
+    resistor 0.35 21.5 40 hold hold_store vss
+    set y [row_end]
+
+    # pair_in as two halves around pair_out and pair_sub, dummies at the ends
+    row_start $y
+    set unit {0.5 20 1}
+    mos $pmos {*}$unit ktail ktail ktail ktail
+    mos $pmos {*}$unit in vrefk ktail ktail
+    mos $pmos {*}$unit hold out_shifted ktail ktail
+    mos $pmos {*}$unit sub_gate vrefk ktail ktail
+    mos $pmos {*}$unit in vrefk ktail ktail
+    mos $pmos {*}$unit ktail ktail ktail ktail
+    mos $pmos 1 3 1 rail_flag vrefk_foot out out
+    mos $pmos 1 1 1 boost_gate boost_gate vdd vdd
+    mos ${pmos}_hvt 1 12 1 ktail boost_gate vdd vdd
+    set y [row_end]
+
+    # held mirror: 50 fingers of 2 um around the 1 um diode
+    foreach layout {10 10 {5 diode 5} 10 10} {
+        row_start $y
+        foreach part $layout {
+            if {$part eq "diode"} {
+                mos $nmos 1 20 1 hold hold hold_ground vss
+            } else {
+                mos $nmos 2 20 $part in hold hold_ground vss
+            }
+        }
+        set y [row_end]
+    }
+
+    # C_K as 33 units in columns of three, and the zero's bypass
+    row_start $y
+    for {set i 0} {$i < 6} {incr i} { mim 30 30 3 hold_store hold_ground }
+    set y [row_end]
+    row_start $y
+    for {set i 0} {$i < 5} {incr i} { mim 30 30 3 hold_store hold_ground }
+    mim 25 25 1 hold hold_store
+    return [row_end]
+}
+
+# Cell
+
+set ports {in out fb hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
+    out_shifted hold_ground vdd vss}
+set y [amplifier 0]
+set y [discharge [expr {$y + 4}]]
+trunks $ports
+
+select top cell
+save csa
+gds write csa.gds
+quit -noprompt
