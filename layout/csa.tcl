@@ -132,6 +132,18 @@ proc pin {net kind x y} {
     lappend row(pins) [list $net $kind $x $y]
 }
 
+# Tracks are ordered so that the amplifier's input side and its output side
+# lie at opposite ends of every band, with quiet nets between them; their
+# coupling adds to Cf.
+set rank {in 0 cf_low_plate 1 vss 2 hg 3 vdd 4 fb 8 out_load_plate 9 out 10}
+
+proc rank {net} {
+    global rank
+    return [expr {[dict exists $rank $net] ? [dict get $rank $net] : 5}]
+}
+
+proc by_rank {a b} { return [expr {[rank $a] - [rank $b]}] }
+
 # close the row: one track per net above it, straps from the pins
 proc row_end {} {
     global row bands
@@ -140,6 +152,7 @@ proc row_end {} {
         set net [lindex $p 0]
         if {$net ni $nets} { lappend nets $net }
     }
+    set nets [lsort -command by_rank $nets]
     set base [expr {$row(top) + 2.0}]
     set tracks [dict create]
     set i 0
@@ -162,13 +175,15 @@ proc row_end {} {
         via2 $x $ty
         dict lappend ends $net $x
     }
+    set band [dict create]
     dict for {net xs} $ends {
         set ty [dict get $tracks $net]
-        set x1 [expr {min([::tcl::mathfunc::min {*}$xs] - 0.5, 0)}]
-        set x2 [expr {max([::tcl::mathfunc::max {*}$xs] + 0.5, 1.0)}]
+        set x1 [expr {[::tcl::mathfunc::min {*}$xs] - 0.5}]
+        set x2 [expr {max([::tcl::mathfunc::max {*}$xs] + 0.5, $x1 + 1.0)}]
         paint_box m2 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
+        dict set band $net [list $ty $x1]
     }
-    lappend bands $tracks
+    lappend bands $band
     return [expr {$base + 1.2 * [llength $nets] + 2.0}]
 }
 
@@ -177,23 +192,25 @@ proc row_end {} {
 proc trunks {ports} {
     global bands
     set seen [dict create]
-    foreach tracks $bands {
-        dict for {net y} $tracks { dict lappend seen $net $y }
+    foreach band $bands {
+        dict for {net track} $band { dict lappend seen $net $track }
     }
     set column 0
-    dict for {net ys} $seen {
-        set y1 [::tcl::mathfunc::min {*}$ys]
-        if {[llength $ys] > 1} {
+    foreach net [lsort -command by_rank [dict keys $seen]] {
+        set tracks [lsort -real -index 0 [dict get $seen $net]]
+        lassign [lindex $tracks 0] y1 x1
+        if {[llength $tracks] > 1} {
             set x [expr {-1.5 - 1.0 * $column}]
             incr column
-            foreach y $ys {
-                paint_box m2 $x [expr {$y - 0.25}] 0 [expr {$y + 0.25}]
+            foreach track $tracks {
+                lassign $track y start
+                paint_box m2 $x [expr {$y - 0.25}] $start [expr {$y + 0.25}]
                 via2 $x $y
             }
-            paint_box m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [::tcl::mathfunc::max {*}$ys]
+            paint_box m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [lindex $tracks end 0]
         }
         if {$net in $ports} {
-            box values [u 0] [u [expr {$y1 - 0.25}]] [u 0.5] [u [expr {$y1 + 0.25}]]
+            box values [u $x1] [u [expr {$y1 - 0.25}]] [u [expr {$x1 + 0.5}]] [u [expr {$y1 + 0.25}]]
             label $net FreeSans 0.5 0 0 0 c m2
             port make
         }
@@ -214,7 +231,7 @@ proc trunks {ports} {
 # generator's licon and mcon together. On fingers the diffusion contacts cover
 # only the middle of the strip and the vias sit beyond them.
 proc mos {device w l nf drain gate source body args} {
-    set extra [expr {$nf > 1 ? {diffcov 40} : {}}]
+    set extra [expr {$nf > 1 ? {diffcov 30} : {}}]
     set generated [generate $device w $w l $l nf $nf topc 1 botc 0 viagt 100 {*}$extra {*}$args]
     lassign [put $generated] dx dy x1 y1 x2 y2
     set shapes [lindex $generated 1]
@@ -354,14 +371,19 @@ proc mim {w l ny top bottom} {
 
 # Amplifier
 #
-# Rows from the bottom: the feedback and load MIMs, the NMOS side of the
-# folded cascode with the switches, then the PMOS side with the input device.
+# Rows from the bottom: the feedback and load MIMs with their switches, the
+# NMOS side of the folded cascode, then the PMOS side with the input device.
+# The switches sit beside their MIMs so that cf_low_plate, fb and
+# out_load_plate stay in one short band.
 proc amplifier {y} {
     set nmos sky130_fd_pr__nfet_01v8
     set pmos sky130_fd_pr__pfet_01v8
 
     # 400 fF as four units of Cf, two on each side of it
     row_start $y
+    mos $nmos 2 0.15 1 cf_low_plate lg fb vss
+    mos $pmos 5 0.15 1 cf_low_plate hg fb vdd
+    mos $pmos 1 0.15 1 cf_low_plate lg in vdd
     foreach plate {cf_low_plate cf_low_plate fb cf_low_plate cf_low_plate} {
         mim 6.92 6.92 1 in $plate
     }
@@ -373,6 +395,8 @@ proc amplifier {y} {
             mim 19.5 19.5 1 out $plate
         }
     }
+    mos $pmos 1 0.15 1 out_load_plate lg out vdd
+    mos $nmos 10 0.15 1 out_load_plate lg vss vss
     set y [row_end]
 
     row_start $y
@@ -380,8 +404,6 @@ proc amplifier {y} {
     resistor 2.85 7.5 1 sink_foot vss vss
     mos $nmos 6 1 4 out ncasc_gate fold vss
     resistor 2.85 16.3 1 vdd load_head vss
-    mos $nmos 10 0.15 1 out_load_plate lg vss vss
-    mos $nmos 2 0.15 1 cf_low_plate lg fb vss
     mos $nmos 0.5 0.15 1 lg hg vss vss
     set y [row_end]
 
@@ -390,9 +412,6 @@ proc amplifier {y} {
     mos $pmos 10 1 24 load_drain load_gate load_head vdd
     mos $pmos 12 1 16 out pcasc_gate load_drain load_drain
     mos $pmos 20 0.5 1 in in out vdd
-    mos $pmos 5 0.15 1 cf_low_plate hg fb vdd
-    mos $pmos 1 0.15 1 cf_low_plate lg in vdd
-    mos $pmos 1 0.15 1 out_load_plate lg out vdd
     mos $pmos 1 0.15 1 lg hg vdd vdd
     return [row_end]
 }
@@ -431,14 +450,14 @@ proc discharge {y} {
     mos ${pmos}_hvt 1 12 1 ktail boost_gate vdd vdd
     set y [row_end]
 
-    # held mirror: 50 fingers of 2 um around the 1 um diode
-    foreach layout {10 10 {5 diode 5} 10 10} {
+    # held mirror: 100 fingers of 1 um around the diode
+    foreach layout {20 20 {10 diode 10} 20 20} {
         row_start $y
         foreach part $layout {
             if {$part eq "diode"} {
                 mos $nmos 1 20 1 hold hold hold_ground vss
             } else {
-                mos $nmos 2 20 $part in hold hold_ground vss
+                mos $nmos 1 20 $part in hold hold_ground vss
             }
         }
         set y [row_end]
