@@ -358,14 +358,18 @@ proc resistor {w l nx a b body} {
 }
 
 # A MIM column of ny units with plates joined by the generator. The top plate
-# leaves on metal4 at the left, the bottom plate on metal3 at the right.
-proc mim {w l ny top bottom} {
-    set generated [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l ny $ny]
+# leaves on metal4 from its contact, the bottom plate on metal3 at the right.
+# A smaller top contact (coverage in percent) leaves less metal4 over the
+# bottom plate, which Magic counts as coupling on top of the MIM itself.
+proc mim {w l ny top bottom {coverage 100}} {
+    set generated [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l ny $ny ccov $coverage]
     lassign [put $generated] dx dy
     set shapes [lindex $generated 1]
-    lassign [bounds [dict get $shapes mimcapcontact]] cx1 cy1 cx2 cy2
-    lassign [bounds [dict get $shapes metal3]] mx1 my1 mx2 my2
-    pin $top m4 [expr {$dx + $cx1 + 1.0}] [expr {$dy + $cy2 - 1.0}]
+    set contact [lindex [lsort -real -index 3 [dict get $shapes mimcapcontact]] end]
+    lassign [bounds [dict get $shapes mimcapcontact]] - - cx2
+    lassign [bounds [dict get $shapes metal3]] - - mx2 my2
+    pin $top m4 [expr {$dx + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}] \
+        [expr {$dy + ([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
     pin $bottom m3 [expr {$dx + ($cx2 + $mx2) / 2.0 - 0.3}] [expr {$dy + $my2 - 0.3}]
 }
 
@@ -380,12 +384,14 @@ proc amplifier {y} {
     set pmos sky130_fd_pr__pfet_01v8
 
     # 400 fF as four units of Cf, two on each side of it
+    # Neighbouring switches face each other with the same net, so fb never
+    # runs beside cf_low_plate, which sits on in at high gain.
     row_start $y
     mos $nmos 2 0.15 1 cf_low_plate lg fb vss
-    mos $pmos 5 0.15 1 cf_low_plate hg fb vdd
+    mos $pmos 5 0.15 1 fb hg cf_low_plate vdd
     mos $pmos 1 0.15 1 cf_low_plate lg in vdd
     foreach plate {cf_low_plate cf_low_plate fb cf_low_plate cf_low_plate} {
-        mim 6.92 6.92 1 in $plate
+        mim 6.92 6.92 1 in $plate 20
     }
     skip 4
     foreach plate {out_load_plate out_load_plate vss out_load_plate out_load_plate} {
