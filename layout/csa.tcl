@@ -456,8 +456,8 @@ proc discharge {y} {
     mos ${pmos}_hvt 1 12 1 ktail boost_gate vdd vdd
     set y [row_end]
 
-    # held mirror: 100 fingers of 1 um around the diode
-    foreach layout {20 20 {10 diode 10} 20 20} {
+    # held mirror: 100 fingers of 1 um in nine rows, the diode in the middle
+    foreach layout {11 11 11 11 {6 diode 6} 11 11 11 11} {
         row_start $y
         foreach part $layout {
             if {$part eq "diode"} {
