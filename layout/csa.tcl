@@ -442,14 +442,15 @@ proc discharge {y} {
     resistor 0.35 21.5 40 hold hold_store vss
     set y [row_end]
 
-    # pair_in as two halves around pair_out and pair_sub, dummies at the ends
+    # pair_in between pair_out and pair_sub, dummies at the ends. pair_in stays
+    # one device of 1 um, because two halves of 0.5 um would carry 2.5 times its
+    # current in weak inversion and shift the hold loop's balance.
     row_start $y
     set unit {0.5 20 1}
     mos $pmos {*}$unit ktail ktail ktail ktail
-    mos $pmos {*}$unit in vrefk ktail ktail
     mos $pmos {*}$unit hold out_shifted ktail ktail
+    mos $pmos 1 20 1 in vrefk ktail ktail
     mos $pmos {*}$unit sub_gate vrefk ktail ktail
-    mos $pmos {*}$unit in vrefk ktail ktail
     mos $pmos {*}$unit ktail ktail ktail ktail
     mos $pmos 1 3 1 rail_flag vrefk_foot out out
     mos $pmos 1 1 1 boost_gate boost_gate vdd vdd

@@ -151,3 +151,31 @@ power-up at ss_hot (124 ms). The third attempt, now in the circuit, keeps 60 pF 
 the offset into the headroom trim above, which acts at ff_hot only. ENC at tt rose from 207 to 211 e,
 because the zero resistor's noise reaches the input through the mirror's gate-drain
 capacitance. The overshoot after a small step at ss_cold stays near 30%.
+
+## Charge gain of the drawn CSA core
+
+On the extracted core the CSA's output step at high gain and Cd = 4 pF fell from 9.76 to
+8.34 mV/fC at tt (csa_step bench), and the channel's full-scale peak at high gain from
+0.761 to 0.651 V (pulse bench at tt), under the 0.72 V of function_typical. The cause is
+feedback capacitance that the schematic does not hold: in the first layout about 15 fF
+coupled the input side (in, and cf_low_plate, which the park device holds on in at high
+gain) to the output side (out, fb). The tracks were then ordered so that the two sides lie
+at opposite ends of every band, the Cf switches were turned so that neighbours face each
+other with the same net, and the Cf units were drawn with a top contact over 20 % of the
+plate, because Magic counts metal4 over a MIM's bottom plate as coupling on top of the
+MIM. That leaves about 9 fF, of which 5.4 fF lies inside the kit's generated devices (the
+start-up clamp 2.6 fF, Cf 1.7 fF, its switches 1.1 fF). The step is now 8.81 mV/fC at tt,
+and the peak 0.686 V at high gain and 0.801 V at low gain (schematic 0.833 V), so
+function_typical still misses at high gain. Layout alone cannot recover it; the drawn Cf or
+the shaper's gain must allow for about 9 fF across Cf.
+
+## Railed state of the hold loop without leakage
+
+With no detector leakage the hold loop has a second DC state: hold near 0 V, the mirror off,
+and out about 0.11 V above in. The mirror's off current then carries pair_in's current,
+and the rail sense keeps the bleed on. On the extracted core the operating point of the
+csa_step bench landed there (out 1.43 V instead of 1.29 V at tt) and stayed for 3 ms of
+transient, and the step fell to 8.2 mV/fC. The schematic reaches the normal state from the
+same deck, but only through gmin stepping too. The csa_step bench now feeds 1 nA of
+leakage, which rules the railed state out. Benches that start without leakage can meet
+either state.
