@@ -71,9 +71,9 @@ bias as schematics and the shaper as its load:
 
 | Corner | CSA output step (mV/fC) |
 |---|---|
-| tt | 8.81 |
-| ss_cold | 7.97 |
-| ff_hot | 9.72 |
+| tt | 8.84 |
+| ss_cold | 8.02 |
+| ff_hot | 9.77 |
 
 The schematic gives 9.76, 8.58 and 10.94 mV/fC at the same corners. The difference is
 feedback capacitance that the schematic does not hold: about 9 fF between the input side

@@ -164,8 +164,8 @@ at opposite ends of every band, the Cf switches were turned so that neighbours f
 other with the same net, and the Cf units were drawn with a top contact over 20 % of the
 plate, because Magic counts metal4 over a MIM's bottom plate as coupling on top of the
 MIM. That leaves about 9 fF, of which 5.4 fF lies inside the kit's generated devices (the
-start-up clamp 2.6 fF, Cf 1.7 fF, its switches 1.1 fF). The step is now 8.81 mV/fC at tt,
-and the peak 0.686 V at high gain and 0.801 V at low gain (schematic 0.833 V), so
+start-up clamp 2.6 fF, Cf 1.7 fF, its switches 1.1 fF). The step is now 8.84 mV/fC at tt,
+and the peak 0.686 V at high gain and 0.802 V at low gain (schematic 0.833 V), so
 function_typical still misses at high gain. Layout alone cannot recover it; the drawn Cf or
 the shaper's gain must allow for about 9 fF across Cf.
 
