@@ -176,6 +176,10 @@ and out about 0.11 V above in. The mirror's off current then carries pair_in's c
 and the rail sense keeps the bleed on. On the extracted core the operating point of the
 csa_step bench landed there (out 1.43 V instead of 1.29 V at tt) and stayed for 3 ms of
 transient, and the step fell to 8.2 mV/fC. The schematic reaches the normal state from the
-same deck, but only through gmin stepping too. The csa_step bench now feeds 1 nA of
-leakage, which rules the railed state out. Benches that start without leakage can meet
-either state.
+same deck, but only through gmin stepping too, and started from hold = 0 V it stays near
+there for 3 ms as well. The csa_step bench now feeds 1 nA of leakage, which rules the
+railed state out. The leakage bench still starts without leakage, and on the extracted core
+at hg = 1 it meets the railed state at both hot corners: at ff_hot the CSA output sits at
+1.72 V with a peak ratio of 1.46, at ss_hot at 1.37 V (headroom 0.33 V), and neither run
+prints a baseline shift. The schematic passes both. The hold loop needs a single operating
+point, or the benches a start that reaches the normal one.
