@@ -227,9 +227,10 @@ proc trunks {ports} {
 # the generator's guard ring. A single finger takes its drain out to the left
 # and its source to the right on metal1 instead.
 #
-# Magic keeps two stacked contacts but not three, so no via1 is placed over a
-# generator's licon and mcon together. On fingers the diffusion contacts cover
-# only the middle of the strip and the vias sit beyond them.
+# Where a via1 lands on a generator's licon and mcon, Magic's flattened copy
+# (the one that is extracted) loses the contacts under it, so no via1 goes
+# there. On fingers the diffusion contacts cover only the middle of the strip
+# and the vias sit beyond them.
 proc mos {device w l nf drain gate source body args} {
     set extra [expr {$nf > 1 ? {diffcov 30} : {}}]
     set generated [generate $device w $w l $l nf $nf topc 1 botc 0 viagt 100 {*}$extra {*}$args]

@@ -45,10 +45,11 @@ it can be redrawn without touching the amplifier:
 | `trunks` | the trunks between bands and the port labels |
 | `amplifier`, `discharge` | the two regions |
 
-Magic keeps two stacked contacts in one place but not three. A via1 is therefore never
-placed where a generator's licon and mcon are stacked: the fingers of multi-finger devices
-have their diffusion contacts over the middle 30 % of the strip only, and single-finger
-devices, guard rings and resistor ends are reached through short metal1 stubs.
+Where a via1 lands on a generator's licon and mcon, Magic's flattened copy of the layout,
+the one that is extracted, loses the contacts under it. A via1 is therefore never placed
+there: the fingers of multi-finger devices have their diffusion contacts over the middle
+30 % of the strip only, and single-finger devices, guard rings and resistor ends are
+reached through short metal1 stubs.
 
 ## Extraction
 
