@@ -391,8 +391,10 @@ proc amplifier {y} {
     mos $nmos 2 0.15 1 cf_low_plate lg fb vss
     mos $pmos 5 0.15 1 fb hg cf_low_plate vdd
     mos $pmos 1 0.15 1 cf_low_plate lg in vdd
+    # Cf is drawn 10 fF short, the coupling that extraction finds beside it
     foreach plate {cf_low_plate cf_low_plate fb cf_low_plate cf_low_plate} {
-        mim 6.92 6.92 1 in $plate 20
+        set side [expr {$plate eq "fb" ? 6.52 : 6.92}]
+        mim $side $side 1 in $plate 20
     }
     skip 4
     foreach plate {out_load_plate out_load_plate vss out_load_plate out_load_plate} {

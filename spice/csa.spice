@@ -81,7 +81,7 @@ xclamp in in out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 * gain select
 xlg_p lg hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlg_n lg hg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcf in fb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+xcf in fb sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52 $ 90 fF, with the drawn core's 10 fF of input-to-output coupling 100 fF
 xcf_low0 in cf_low_plate sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 400 fF as four units of Cf
 xcf_low1 in cf_low_plate sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcf_low2 in cf_low_plate sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
