@@ -177,3 +177,39 @@ mismatch, ENC 182 to 257 e, shaper phase margin at least 84.5 degrees. Every oth
 by less than 1% from the README's figures, except the INL at 0.385% against 0.372% (ff_cold,
 high gain). The powerup bench was not rerun. Its settling time comes from the CSA's hold
 node over milliseconds, and the change moves only the shaper's microsecond time constants.
+
+## Charge gain of the drawn CSA core
+
+On the extracted core the CSA's output step at high gain and Cd = 4 pF fell from 9.76 to
+8.34 mV/fC at tt (csa_step bench), and the channel's full-scale peak at high gain from
+0.761 to 0.651 V (pulse bench at tt), under the 0.72 V of function_typical. The cause is
+feedback capacitance that the schematic does not hold: in the first layout about 15 fF
+coupled the input side (in, and cf_low_plate, which the park device holds on in at high
+gain) to the output side (out, fb). The tracks were then ordered so that the two sides lie
+at opposite ends of every band, the Cf switches were turned so that neighbours face each
+other with the same net, and the Cf units were drawn with a top contact over 20 % of the
+plate, because Magic counts metal4 over a MIM's bottom plate as coupling on top of the
+MIM. That leaves about 9 fF, of which 5.4 fF lies inside the kit's generated devices (the
+start-up clamp 2.6 fF, Cf 1.7 fF, its switches 1.1 fF). The step is now 8.84 mV/fC at tt,
+and the peak 0.686 V at high gain and 0.802 V at low gain (schematic 0.833 V), so
+function_typical still misses at high gain. Layout alone cannot recover it.
+
+Fix: Cf is drawn as a 90 fF unit (6.52 um square), so that with the coupling the feedback
+at high gain is 100 fF again, while the four 400 fF units stay at 100 fF. The step is then
+9.7 mV/fC at tt (signoff run signoff/csa.toml, 2026-12-23) and the channel's full-scale peak
+0.758 V at high gain and 0.819 V at low gain (pulse bench at tt on the extracted core).
+
+## Railed state of the hold loop without leakage
+
+With no detector leakage the hold loop has a second DC state: hold near 0 V, the mirror off,
+and out about 0.11 V above in. The mirror's off current then carries pair_in's current,
+and the rail sense keeps the bleed on. On the extracted core the operating point of the
+csa_step bench landed there (out 1.43 V instead of 1.29 V at tt) and stayed for 3 ms of
+transient, and the step fell to 8.2 mV/fC. The schematic reaches the normal state from the
+same deck, but only through gmin stepping too, and started from hold = 0 V it stays near
+there for 3 ms as well. The csa_step bench now feeds 1 nA of leakage, which rules the
+railed state out. The leakage bench still starts without leakage, and on the extracted core
+at hg = 1 it meets the railed state at both hot corners: at ff_hot the CSA output sits at
+1.72 V with a peak ratio of 1.46, at ss_hot at 1.37 V (headroom 0.33 V), and neither run
+prints a baseline shift. The schematic passes both. The hold loop needs a single operating
+point, or the benches a start that reaches the normal one.
