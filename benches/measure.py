@@ -16,9 +16,14 @@ ARRIVAL = 1.0e-6
 FULL_SCALE = 0.8
 LEAKAGE_LEVELS = ("0n", "10n")
 PEAK_WINDOW = (0.9, 1.1)
-BASELINE_TOLERANCE = 5e-3
 REPEAT_ARRIVAL = 1.001e-3
 TOGGLE_ARRIVAL = 1.01e-3
+SPUR_DELAY = 20e-6
+
+# power-up: settled within these windows, and the record's last fifth flat to a fifth of them
+CSA_SETTLE = 10e-3
+OUT_SETTLE = 5e-3
+FLAT_SHARE = 0.2
 
 # CSA output band: room for the full-scale step below it and for the PMOS cascode load above it
 CSA_FLOOR = 0.85
@@ -111,28 +116,66 @@ def leakage(_args):
             decay = time[-1] - ARRIVAL
             print(f"# {level}A: the CSA output is still above 1/e of its step at the record's end")
         print(f"csa_decay_us = {decay * 1e6:.3f}")
+        print(f"csa_overshoot_pct = {overshoot_percent(time, csa, ARRIVAL):.3f}")
+
+
+def overshoot_percent(time, value, arrival):
+    """Largest swing past the starting level after the step, in % of the step."""
+    before = time < arrival
+    if np.count_nonzero(before) < 2:
+        raise WaveformError(f"fewer than two samples before the arrival at {arrival:g} s")
+    excursion = value - np.mean(value[before])
+    top = int(np.argmax(np.abs(excursion)))
+    step = excursion[top]
+    if time[top] < arrival or abs(step) < 1e-3:
+        raise WaveformError("no step after the arrival")
+    recovered = np.flatnonzero(np.abs(excursion[top:]) < abs(step) / np.e)
+    if not recovered.size or time[-1] - time[top] < 4 * (time[top + recovered[0]] - time[top]):
+        raise WaveformError("record too short to show the return past the starting level")
+    beyond = -np.sign(step) * excursion[top:]
+    return max(float(np.max(beyond)), 0.0) / abs(step) * 100
 
 
 def powerup(_args):
-    low, high = csa_band()
-    path = run_folder() / "powerup_final.txt"
-    if not path.is_file():
-        raise WaveformError(f"{path}: no settled levels")
-    try:
-        out_final, csa_final = (float(field) for field in path.read_text().split())
-    except ValueError:
-        raise WaveformError(f"{path}: expected two numbers, the settled out and CSA levels") from None
-    print(f"# settled levels: out {out_final:.5f} V, CSA {csa_final:.4f} V")
     wave = record("powerup.txt", ("v(out)", "v(xdut.csa_out)"))
     time, out, csa = wave["time"], wave["v(out)"], wave["v(xdut.csa_out)"]
-    usable = (csa >= low) & (csa <= high) & (np.abs(out - out_final) <= BASELINE_TOLERANCE)
-    if not usable[-1]:
-        print(f"# not settled by the record's end: CSA {csa[-1]:.4f} V, out {out[-1]:.5f} V")
+    csa_final, out_final = settled_level(time, csa, CSA_SETTLE), settled_level(time, out, OUT_SETTLE)
+    if csa_final is None or out_final is None:
+        print(f"# not flat at the record's end: CSA {csa[-1]:.4f} V, out {out[-1]:.5f} V")
         print(f"settle_ms = {time[-1] * 1e3:.3f}")
         return
-    waiting = np.flatnonzero(~usable)
-    settle = time[waiting[-1] + 1] if waiting.size else time[0]
-    print(f"settle_ms = {settle * 1e3:.4f}")
+    low, high = csa_band()
+    print(f"# settled levels: out {out_final:.5f} V, CSA {csa_final:.4f} V")
+    if not low <= csa_final <= high:
+        print(f"# the settled CSA level is outside its band of {low:.2f} to {high:.2f} V")
+        print(f"settle_ms = {time[-1] * 1e3:.3f}")
+        return
+    print(f"settle_ms = {settle_time(time, (csa, out), (csa_final, out_final), (CSA_SETTLE, OUT_SETTLE)) * 1e3:.4f}")
+
+
+def settled_level(time, value, window):
+    """Mean of the record's last fifth, or None where it still moves by more than a fifth of the window."""
+    if time[-1] <= 0:
+        raise WaveformError("the record does not run forward in time")
+    tail = time >= time[-1] * (1 - FLAT_SHARE)
+    if np.count_nonzero(tail) < 10:
+        raise WaveformError("fewer than ten samples in the record's last fifth")
+    if np.ptp(value[tail]) > FLAT_SHARE * window:
+        return None
+    return float(np.mean(value[tail]))
+
+
+def settle_time(time, records, finals, windows):
+    """First time from which every record stays within its window of its settled level."""
+    inside = np.ones(time.shape, dtype=bool)
+    for value, final, window in zip(records, finals, windows):
+        inside &= np.abs(value - final) <= window
+    waiting = np.flatnonzero(~inside)
+    if not waiting.size:
+        return float(time[0])
+    if waiting[-1] == time.size - 1:
+        return float(time[-1])
+    return float(time[waiting[-1] + 1])
 
 
 def _window(wave, start):
@@ -157,6 +200,13 @@ def repeat(_args):
     if not in_band:
         print("# the CSA output is out of its band before the second pulse")
     print(f"repeat_ratio = {second.peak / first.peak:.5f}")
+    between = (wave["time"] >= first.peak_time + SPUR_DELAY) & (wave["time"] < REPEAT_ARRIVAL)
+    if np.count_nonzero(between) < 10:
+        raise WaveformError("repeat.txt: fewer than ten samples between the two pulses")
+    spur = wave["v(out)"][between] - first.baseline
+    largest = int(np.argmax(np.abs(spur)))
+    print(f"# largest excursion between the pulses {spur[largest] * 1e3:+.2f} mV at {wave['time'][between][largest] * 1e6:.1f} us")
+    print(f"spur_mv = {abs(spur[largest]) * 1e3:.4f}")
 
 
 def toggle(_args):

@@ -4,7 +4,7 @@
 
 xdut in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0 channel
 
-.param start_share=0 supply_start={vdd * start_share} ramp=10u
+.param supply_start=0 ramp=10u
 vstrobe strobe_level 0 dc 0
 
 .control
@@ -12,19 +12,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settled levels with the supply up from the start
-alterparam start_share=1
-reset
-op
-let out_final = v(out)
-let csa_final = v(xdut.csa_out)
-echo $&out_final $&csa_final > powerup_final.txt
-
-* the ramp breakpoint keeps the step short through the ramp, and 20 us is the largest step after it
-alterparam start_share=0
-reset
+* The settled levels come from the record's flat end, since a failed operating point would pass
+* silently as a transient one. The record runs well past the limit so that a slow refill shows up
+* there. The ramp breakpoint keeps the step short through the ramp, and 50 us is the largest step
+* after it.
 save v(out) v(xdut.csa_out)
-tran 1u 150m 0 20u
+tran 1u 600m 0 50u
 wrdata powerup.txt v(out) v(xdut.csa_out)
 .endc
 .end

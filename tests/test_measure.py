@@ -36,7 +36,8 @@ def crrc(time, peak, baseline, tau=1e-6, arrival=1e-6):
     return baseline + peak * x * np.exp(1 - x)
 
 
-def leakage_case(folder, csa_levels=(1.29, 1.23), peaks=(0.76, 0.76), baselines=(0.418, 0.421), decay=(200e-6, 70e-6)):
+def leakage_case(folder, csa_levels=(1.29, 1.23), peaks=(0.76, 0.76), baselines=(0.418, 0.421),
+                 decay=(200e-6, 70e-6), overshoot=(0.0, 0.0), step=-0.04):
     time = np.linspace(0, 5e-6, 2501)
     for level, csa, peak, baseline in zip(("0n", "10n"), csa_levels, peaks, baselines):
         write(folder, f"leakage_{level}.txt", {
@@ -45,9 +46,10 @@ def leakage_case(folder, csa_levels=(1.29, 1.23), peaks=(0.76, 0.76), baselines=
             "v(xdut.csa_out)": np.full_like(time, csa),
         })
     slow = np.linspace(0, 2e-3, 4001)
-    for level, constant in zip(("0n", "10n"), decay):
-        step = np.where(slow >= 1e-6, -0.04 * np.exp(-(slow - 1e-6) / constant), 0.0)
-        write(folder, f"decay_{level}.txt", {"time": slow, "v(xdut.csa_out)": 1.29 + step})
+    for level, constant, share in zip(("0n", "10n"), decay, overshoot):
+        late = slow - 1e-6
+        swing = step * np.exp(-late / constant) - step * share * np.exp(-(((late - 600e-6) / 150e-6) ** 2))
+        write(folder, f"decay_{level}.txt", {"time": slow, "v(xdut.csa_out)": 1.29 + np.where(late >= 0, swing, 0.0)})
 
 
 def test_leakage_figures(tmp_path):
@@ -90,12 +92,71 @@ def test_missing_decay_record_fails(tmp_path):
     assert "decay_10n.txt" in error
 
 
-def powerup_case(folder, settle=12e-3, end=150e-3, out_final=0.418):
-    time = np.linspace(0, end, 15001)
-    csa = np.where(time < settle, 1.79, 1.29)
-    out = out_final + np.where(time < settle, 0.02, 0.001)
+def test_overshoot(tmp_path):
+    leakage_case(tmp_path, decay=(60e-6, 50e-6), overshoot=(0.2, 0.05))
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert figures["csa_overshoot_pct"] == [pytest.approx(20.0, abs=0.2), pytest.approx(5.0, abs=0.2)]
+
+
+def test_overshoot_of_a_rising_step(tmp_path):
+    leakage_case(tmp_path, decay=(60e-6, 50e-6), overshoot=(0.05, 0.2), step=0.04)
+    _, figures, _ = run(tmp_path, "leakage")
+    assert figures["csa_overshoot_pct"] == [pytest.approx(5.0, abs=0.2), pytest.approx(20.0, abs=0.2)]
+
+
+def test_plain_decay_has_no_overshoot(tmp_path):
+    leakage_case(tmp_path)
+    _, figures, _ = run(tmp_path, "leakage")
+    assert figures["csa_overshoot_pct"] == [pytest.approx(0.0, abs=1e-6), pytest.approx(0.0, abs=1e-6)]
+
+
+def test_decay_record_cut_before_the_return_fails(tmp_path):
+    leakage_case(tmp_path, decay=(200e-6, 700e-6))
+    code, figures, error = run(tmp_path, "leakage")
+    assert code != 0
+    assert "too short" in error
+
+
+def repeat_case(folder, spur=0.012, spur_at=400e-6, baseline=0.418):
+    time = np.linspace(0, 1.006e-3, 50301)
+    out = crrc(time, 0.76, baseline) + crrc(time, 0.76, 0.0, arrival=1.001e-3)
+    out += spur * np.exp(-(((time - spur_at) / 20e-6) ** 2))
+    write(folder, "repeat.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": np.full_like(time, 1.29)})
+
+
+def test_spur(tmp_path):
+    repeat_case(tmp_path)
+    code, figures, _ = run(tmp_path, "repeat")
+    assert code == 0
+    assert figures["spur_mv"] == [pytest.approx(12.0, abs=0.05)]
+    assert figures["repeat_ratio"] == [pytest.approx(1.0, abs=1e-3)]
+
+
+def test_dip_counts_as_spur(tmp_path):
+    repeat_case(tmp_path, spur=-0.007)
+    _, figures, _ = run(tmp_path, "repeat")
+    assert figures["spur_mv"] == [pytest.approx(7.0, abs=0.05)]
+
+
+def test_spur_ignores_the_pulses(tmp_path):
+    repeat_case(tmp_path, spur=0.0)
+    _, figures, _ = run(tmp_path, "repeat")
+    assert figures["spur_mv"] == [pytest.approx(0.0, abs=0.01)]
+
+
+def test_missing_repeat_record_fails(tmp_path):
+    code, figures, error = run(tmp_path, "repeat")
+    assert code != 0
+    assert "spur_mv" not in figures
+    assert "repeat.txt" in error
+
+
+def powerup_case(folder, settle=12e-3, end=600e-3, csa_late=0.0, out_late=0.0, drift=0.0):
+    time = np.linspace(0, end, 60001)
+    csa = np.where(time < settle, 1.79, 1.29 + csa_late * (time < 40e-3)) + drift * time / end
+    out = 0.418 + np.where(time < settle, 0.02, out_late * (time < 60e-3))
     write(folder, "powerup.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
-    (folder / "powerup_final.txt").write_text(f"{out_final} 1.29\n")
 
 
 def test_settle_time(tmp_path):
@@ -105,16 +166,32 @@ def test_settle_time(tmp_path):
     assert figures["settle_ms"] == [pytest.approx(12.0, abs=0.02)]
 
 
-def test_never_settled_reports_the_record_length(tmp_path):
-    powerup_case(tmp_path, settle=200e-3)
+@pytest.mark.parametrize("late, settle", [(("csa", 0.015), 40.0), (("csa", -0.008), 12.0), (("out", 0.006), 60.0), (("out", -0.004), 12.0)])
+def test_settle_windows(tmp_path, late, settle):
+    node, offset = late
+    powerup_case(tmp_path, **{f"{node}_late": offset})
     _, figures, _ = run(tmp_path, "powerup")
-    assert figures["settle_ms"] == [pytest.approx(150.0)]
+    assert figures["settle_ms"] == [pytest.approx(settle, abs=0.02)]
 
 
-def test_garbled_final_levels_fail(tmp_path):
+def test_never_settled_reports_the_record_length(tmp_path):
+    powerup_case(tmp_path, settle=1.0)
+    _, figures, _ = run(tmp_path, "powerup")
+    assert figures["settle_ms"] == [pytest.approx(600.0)]
+
+
+def test_drifting_end_reports_the_record_length(tmp_path):
+    powerup_case(tmp_path, drift=0.02)
+    _, figures, _ = run(tmp_path, "powerup")
+    assert figures["settle_ms"] == [pytest.approx(600.0)]
+
+
+def test_garbled_powerup_record_fails(tmp_path):
     powerup_case(tmp_path)
-    (tmp_path / "powerup_final.txt").write_text("0.418\n")
+    text = (tmp_path / "powerup.txt").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (tmp_path / "powerup.txt").write_text("\n".join(text) + "\n")
     code, figures, error = run(tmp_path, "powerup")
     assert code != 0
     assert "settle_ms" not in figures
-    assert "two numbers" in error
+    assert "not a number" in error
