@@ -68,11 +68,14 @@ xheadroom_sense headroom_gate pcasc_gate in_copy in_copy sky130_fd_pr__pfet_01v8
 xheadroom_diode headroom_gate headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* mirror source level
-xhold_ground_leg hold_ground icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhold_ground_diode hold_ground hold_ground vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.4 V
-* The mirror sources sit about 0.4 V up, so the hold node can go below them and turn the mirror
-* fully off at the fast hot corner.
+* mirror source line
+* The held diode and mirror return through this resistor, which degenerates both in the same
+* ratio: 0.3 V at 10 nA, a few mV without leakage. The capacitor keeps its noise out of the
+* shaping band. The 0.1 V base lets hold go below the mirror source at the fast hot corner.
+xhold_ground_leg hold_base icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+xhold_ground_base hold_base vss vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 0.1 V
+xhold_ground_degen hold_ground hold_base vss sky130_fd_pr__res_high_po w=0.35 l=32300 $ 30 MOhm
+xhold_ground_filter hold_ground vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, corner near 9 kHz
 
 * gain select
 xlg_p lg hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
