@@ -68,8 +68,9 @@ xhold_store35 hold_store vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * window timers
 * Both windows run on about 50 nA from nbias. The hg window charges one unit from 0 V after hg
-* rises and lasts about 0.6 ms. The power-on window charges two units through a stack of 24 and
-* lasts about 25 ms.
+* rises and lasts about 0.6 ms. The power-on window charges three units through a stack of 48 and
+* lasts about 60 ms, which covers the input charging through the clamp (up to 30 ms at
+* ff_cold with 20 pF) and the refill after it.
 xtimer_sink timer_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtimer_diode timer_gate timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhg_timer_source hg_timer timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,9 +99,34 @@ xpower_on_source19 power_on_stack20 timer_gate power_on_stack19 vdd sky130_fd_pr
 xpower_on_source20 power_on_stack21 timer_gate power_on_stack20 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_source21 power_on_stack22 timer_gate power_on_stack21 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_source22 power_on_stack23 timer_gate power_on_stack22 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpower_on_source23 power_on_timer timer_gate power_on_stack23 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source23 power_on_stack24 timer_gate power_on_stack23 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source24 power_on_stack25 timer_gate power_on_stack24 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source25 power_on_stack26 timer_gate power_on_stack25 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source26 power_on_stack27 timer_gate power_on_stack26 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source27 power_on_stack28 timer_gate power_on_stack27 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source28 power_on_stack29 timer_gate power_on_stack28 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source29 power_on_stack30 timer_gate power_on_stack29 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source30 power_on_stack31 timer_gate power_on_stack30 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source31 power_on_stack32 timer_gate power_on_stack31 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source32 power_on_stack33 timer_gate power_on_stack32 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source33 power_on_stack34 timer_gate power_on_stack33 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source34 power_on_stack35 timer_gate power_on_stack34 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source35 power_on_stack36 timer_gate power_on_stack35 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source36 power_on_stack37 timer_gate power_on_stack36 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source37 power_on_stack38 timer_gate power_on_stack37 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source38 power_on_stack39 timer_gate power_on_stack38 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source39 power_on_stack40 timer_gate power_on_stack39 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source40 power_on_stack41 timer_gate power_on_stack40 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source41 power_on_stack42 timer_gate power_on_stack41 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source42 power_on_stack43 timer_gate power_on_stack42 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source43 power_on_stack44 timer_gate power_on_stack43 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source44 power_on_stack45 timer_gate power_on_stack44 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source45 power_on_stack46 timer_gate power_on_stack45 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source46 power_on_stack47 timer_gate power_on_stack46 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpower_on_source47 power_on_timer timer_gate power_on_stack47 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_cap0 power_on_timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpower_on_cap1 power_on_timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpower_on_cap2 power_on_timer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * window logic, window_b low while hg is fresh or the supply is fresh
 xhg_fresh_p hg_fresh hg_timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
