@@ -151,3 +151,94 @@ power-up at ss_hot (124 ms). The third attempt, now in the circuit, keeps 60 pF 
 the offset into the headroom trim above, which acts at ff_hot only. ENC at tt rose from 207 to 211 e,
 because the zero resistor's noise reaches the input through the mirror's gate-drain
 capacitance. The overshoot after a small step at ss_cold stays near 30%.
+
+## False hit after a full-scale hit
+
+At low gain with 10 nA, the slow loop overshot after a 208 fC hit, the out-high flag fired,
+and the hold bleed then drained the hold node while no gain switch had happened. The shaper
+output showed +61 to +66 mV some 300 to 450 us after the hit. The flag saw an excursion of the
+CSA output, and a hit's recovery is such an excursion.
+
+Fix: the bleed and the tail boost now act only inside an hg window, which an hg rising edge
+opens for about 0.8 ms (one MIM unit charged from 0 V by about 2.5 nA, then an inverter).
+Outside that window nothing drains the hold node. The bleed drains hold_store instead of
+hold, so the zero resistor adds no step at the mirror gate, and its current is about 8 nA so
+that the coupling through the mirror's gate-drain capacitance stays below what the pair
+sources. A weak linear pair (about 4 nA, the fast hold drive) runs in the same window and
+finishes the correction in both directions. Its sink is shorted when the window closes,
+because a floating sink gate went on draining the hold node for milliseconds.
+
+A first version used only the fast hold drive at about 10 to 20 nA. It drained too slowly at
+zero leakage, and at 1 and 10 nA it oscillated inside the window (shaper output
+disturbed by up to 30 mV), because the loop gain through the mirror grows with leakage.
+
+Spur between two full-scale hits 1 ms apart (quiet row, `signoff sim signoff/channel.toml repeat`,
+all five corners, 23 Dec 2026): 2.3 to 8.1 mV everywhere except ff_hot, high gain, 10 nA, which
+gives 10.9 mV against 10 mV. That largest value is not a false hit but the dip 20 us after
+the first peak. When the CSA output drops, the pair's common source follows it below the
+input, pair_in conducts backwards, and the CSA recovers at about 3.4 mV/us for the first
+20 us. The same dip was 10.4 mV at tt before this change. Neither a smaller zero resistor
+(3.0 and 3.4 MOhm: 10.7 and 11.1 mV at ff_hot) nor removing the 0.5 pF filter on the mirror
+source line (11.0 mV) moved it (scratch runs of the repeat deck at ff_hot, high gain, 10 nA).
+Keeping the common source above the input after a hit needs more headroom for ktail at
+ff_hot, which is the open ktail headroom item.
+
+## Empty hold node after power-up
+
+The out-high flag drained the hold node while the clamp held the CSA output at the rail, and
+the pair then refilled 60 pF at about 0.2 nA. The CSA output sat up to 0.2 V under its working
+level for 100 to 250 ms. The old settle figure did not see it, because it only asked for the
+CSA output to be in its band.
+
+Fix: a power-on window opens the fast hold drive at power-up. It fills the hold node at a few
+nA, both ways, from the moment the CSA output leaves the rail. The window is three MIM units
+charged through a stack of 48 long PMOS devices. With two units and 24 devices (about 25 ms)
+the startup row failed at ff_cold with 20 pF (161 ms), because the input charges through the
+clamp for about 30 ms there and the window closed before the refill had started (powerup
+bench, all corners, 23 Dec 2026). A first refill drive of about 10 nA into the mirror gate
+ran into a limit cycle at tt and left the hold node wherever the cycle stood when the window
+closed (settle 39 ms). It is now about 4 to 6 nA.
+
+With the present window (about 50 to 75 ms) the startup row reads 16 to 76 ms and the
+start-up with 0.1 and 10 nA reads 49 to 80 ms, worst at ss_cold (powerup bench, all corners,
+23 Dec 2026). The settle time now ends shortly after the window closes, since the CSA
+output steps by up to 70 mV (at 10 nA) when the feedback pair takes over the hold node from
+the fast drive, so the margin to 100 ms at ss_cold is small.
+
+settle_ms now counts until the CSA output is within 10 mV and out within 5 mV of the levels
+at the end of a 600 ms record, and the record's last fifth must be flat to a fifth of those
+windows. A record that is not flat, or whose CSA level is out of its band, reports its whole
+length.
+
+## Ringing slow loop at 10 nA
+
+The 4 fC decay overshot 30 to 41% at 10 nA at every corner, because the mirror's
+transconductance follows its current, a hundredfold from 0.1 to 10 nA, while the damping path
+stays. For this loop, whose output starts displaced with the integrator empty, 16% overshoot
+needs a damping of about 0.9, not 0.5. Attempts, each on the leakage bench's decay records:
+
+1. A larger zero resistor alone. 2.4 MOhm brought tt from 37% to 22%, and 5.6 MOhm made it
+   worse again (28%, decay 61 us), because the resistor and the mirror's gate capacitance
+   form a pole near the crossover. Moving the sub-mirror's pole (L = 1) changed nothing.
+2. A larger C_K. 66 units with 2.4 MOhm gave 13% at tt, but twice the area; 36 units with 2.4
+   MOhm gave 20.5%.
+3. Degeneration of the diode and the mirror in the same ratio. Both now return through one
+   shared source line with 30 MOhm in the bias leaf, so their ratio stays 100 while the
+   mirror's transconductance at 10 nA falls to about 1/30 MOhm. With 36 units of C_K (now to
+   vss, since C_K to the moving source line would undo the degeneration) and a 4 MOhm zero,
+   the overshoot is 1.3 to 14.0% at every corner, worst at ff_hot, high gain, 10 nA, and the
+   decay is 124 us or more (`signoff sim signoff/channel.toml leakage`, all corners,
+   23 Dec 2026). The line keeps a 0.1 V base so that hold can still go below the mirror
+   source at ff_hot; without it, the sub-mirror there worked at 22 mV and the CSA output rose
+   to 1.535 V.
+
+The 30 MOhm line is a 32 mm res_high_po in the bias leaf. It is about the area of C_K, and a
+MOS stack biased from a replica could replace it once the leaf is drawn.
+
+## Switch to high gain at zero leakage, ff_hot
+
+With the windowed bleed, the toggle row holds at 0, 1 and 10 nA at every corner except
+ff_hot, high gain, zero leakage, where the pulse 1 ms after the switch comes out at 0.877 of
+its held peak (toggle bench, all corners, 23 Dec 2026). The CSA output returns from the rail
+at only the pair's current into 100 fF, and at ff_hot the hg window is the shortest. The
+small-leakage case (1 nA) that used to sit below its band for 3 ms now gives 0.998 to 1.001.
