@@ -269,8 +269,8 @@ proc mos {device w l nf drain gate source body args} {
     if {$nf == 1} {
         paint_box m1 $left [expr {$cy - 0.15}] [lindex $xs 0] [expr {$cy + 0.15}]
         paint_box m1 [lindex $xs 1] [expr {$cy - 0.15}] $right [expr {$cy + 0.15}]
-        pin $drain m1 $left $cy
-        pin $source m1 $right $cy
+        if {$drain ne ""} { pin $drain m1 $left $cy }
+        if {$source ne ""} { pin $source m1 $right $cy }
     } else {
         set offset [expr {0.3 * $w}]
         set drains {}
@@ -311,6 +311,24 @@ proc mos {device w l nf drain gate source body args} {
     paint_box m1 [expr {$dx + [lindex $ring 0]}] [expr {$ring_y - 0.15}] [expr {$xb + 0.15}] [expr {$ring_y + 0.15}]
     paint_box m1 [expr {$xb - 0.15}] $ring_y [expr {$xb + 0.15}] $yb
     pin $body m1 $xb $yb
+    return [list $left $right $cy]
+}
+
+# A series stack of single-finger transistors on one gate, drawn from its top
+# device down and joined drain to source on metal1 beside each device. Only
+# the two ends leave for tracks.
+proc stack {device w l top gate bottom body count} {
+    set previous {}
+    for {set i 0} {$i < $count} {incr i} {
+        set drain [expr {$i == 0 ? $top : ""}]
+        set source [expr {$i == $count - 1 ? $bottom : ""}]
+        lassign [mos $device $w $l 1 $drain $gate $source $body] left right cy
+        if {$previous ne ""} {
+            lassign $previous - previous_right
+            paint_box m1 $previous_right [expr {$cy - 0.15}] $left [expr {$cy + 0.15}]
+        }
+        set previous [list $left $right]
+    }
 }
 
 # A poly resistor of nx equal segments joined in series on metal1. The ends
@@ -427,37 +445,137 @@ proc amplifier {y} {
 
 # Discharge path
 #
-# The feedback pair and the hold bleed, the held mirror in five rows with its
-# diode in the middle one, and the hold capacitor.
+# Rows from the bottom: the bleed and boost devices, the feedback pair with
+# the fast hold drive, the window timers and logic, the power-on stack, the
+# zero resistor, the held mirror with its diode in the middle row, and the
+# MIMs of the hold capacitor and the two timers.
+
+# Sizes as w l (and segments or units where it applies), kept together for tuning
+array set size {
+    sub {0.5 4}
+    rail_sink {1 20}
+    bleed {1 8}
+    bleed_gate {1 1}
+    bleed_limit {1 20}
+    bleed_limits 5
+    boost_switch {1 4}
+    boost_gate {1 1}
+    boost_sink {1 20}
+    boost_diode {1 1}
+    boost {1 12}
+    pair_unit {0.5 20}
+    pair_in {1 20}
+    rail_sense {1 3}
+    fast_tail {1 8}
+    fast_switch {1 0.5}
+    fast_pair {4 1}
+    fast_diode {1 4}
+    fast_sink {1 4}
+    fast_off {1 0.5}
+    timer_sink {1 20}
+    timer_diode {1 1}
+    hg_timer_source {1 20}
+    hg_timer_reset {1 0.5}
+    fresh {1 1}
+    logic {1 0.15}
+    power_on_source {1 20}
+    power_on_sources 48
+    power_on_rows 4
+    mirror {1 20}
+    hold_zero {0.35 43 100}
+    unit {30 30}
+    hold_store 36
+    power_on_caps 3
+    bypass {25 25}
+}
+
 proc discharge {y} {
+    global size
     set nmos sky130_fd_pr__nfet_01v8
     set pmos sky130_fd_pr__pfet_01v8
 
+    # sub mirror, rail sink, gated bleed and boost
     row_start $y
-    mos $nmos 0.5 4 1 sub_gate sub_gate vss vss
-    mos $nmos 0.5 4 1 hold sub_gate vss vss
-    mos $nmos 1 20 1 rail_flag nbias vss vss
-    mos $nmos 1 8 1 hold rail_flag bleed_top vss
-    mos $nmos 1 20 1 bleed_top nbias bleed_mid vss
-    mos $nmos 1 20 1 bleed_mid nbias vss vss
-    mos $nmos 1 4 1 boost_gate rail_flag boost_foot vss
-    mos $nmos 1 20 1 boost_foot nbias vss vss
-    resistor 0.35 21.5 40 hold hold_store vss
+    mos $nmos {*}$size(sub) 1 sub_gate sub_gate vss vss
+    mos $nmos {*}$size(sub) 1 hold sub_gate vss vss
+    mos $nmos {*}$size(rail_sink) 1 rail_flag nbias vss vss
+    mos $nmos {*}$size(bleed) 1 hold_store rail_flag bleed_top vss
+    mos $nmos {*}$size(bleed_gate) 1 bleed_top hg_window bleed_limit0 vss
+    set count $size(bleed_limits)
+    for {set i 0} {$i < $count} {incr i} {
+        set below [expr {$i == $count - 1 ? "vss" : "bleed_limit[expr {$i + 1}]"}]
+        mos $nmos {*}$size(bleed_limit) 1 bleed_limit$i nbias $below vss
+    }
+    mos $nmos {*}$size(boost_switch) 1 boost_gate rail_flag boost_mid vss
+    mos $nmos {*}$size(boost_gate) 1 boost_mid hg_window boost_foot vss
+    mos $nmos {*}$size(boost_sink) 1 boost_foot nbias vss vss
     set y [row_end]
 
     # pair_in between pair_out and pair_sub, dummies at the ends. pair_in stays
     # one device of 1 um, because two halves of 0.5 um would carry 2.5 times its
     # current in weak inversion and shift the hold loop's balance.
     row_start $y
-    set unit {0.5 20 1}
-    mos $pmos {*}$unit ktail ktail ktail ktail
-    mos $pmos {*}$unit hold out_shifted ktail ktail
-    mos $pmos 1 20 1 in vrefk ktail ktail
-    mos $pmos {*}$unit sub_gate vrefk ktail ktail
-    mos $pmos {*}$unit ktail ktail ktail ktail
-    mos $pmos 1 3 1 rail_flag vrefk_foot out out
-    mos $pmos 1 1 1 boost_gate boost_gate vdd vdd
-    mos ${pmos}_hvt 1 12 1 ktail boost_gate vdd vdd
+    mos $pmos {*}$size(pair_unit) 1 ktail ktail ktail ktail
+    mos $pmos {*}$size(pair_unit) 1 hold out_shifted ktail ktail
+    mos $pmos {*}$size(pair_in) 1 in vrefk ktail ktail
+    mos $pmos {*}$size(pair_unit) 1 sub_gate vrefk ktail ktail
+    mos $pmos {*}$size(pair_unit) 1 ktail ktail ktail ktail
+    mos $pmos {*}$size(rail_sense) 1 rail_flag vrefk_foot out out
+    mos $pmos {*}$size(boost_diode) 1 boost_gate boost_gate vdd vdd
+    mos ${pmos}_hvt {*}$size(boost) 1 ktail boost_gate vdd vdd
+
+    # fast hold drive beside the pair, on the same gates
+    mos $pmos {*}$size(fast_pair) 1 hold out_shifted fast_common fast_common
+    mos $pmos {*}$size(fast_pair) 1 fast_gate vrefk fast_common fast_common
+    mos $pmos {*}$size(fast_switch) 1 fast_common window_b fast_top vdd
+    mos $pmos {*}$size(fast_tail) 1 fast_top timer_gate vdd vdd
+    mos $nmos {*}$size(fast_diode) 1 fast_gate fast_gate vss vss
+    mos $nmos {*}$size(fast_sink) 1 hold fast_gate vss vss
+    mos $nmos {*}$size(fast_off) 1 fast_gate window_b vss vss
+    set y [row_end]
+
+    # window timers and logic
+    row_start $y
+    mos $nmos {*}$size(timer_sink) 1 timer_gate nbias vss vss
+    mos $pmos {*}$size(timer_diode) 1 timer_gate timer_gate vdd vdd
+    mos $pmos {*}$size(hg_timer_source) 1 hg_timer timer_gate vdd vdd
+    mos $nmos {*}$size(hg_timer_reset) 1 hg_timer lg vss vss
+    mos $pmos {*}$size(fresh) 1 hg_fresh hg_timer vdd vdd
+    mos $nmos {*}$size(fresh) 1 hg_fresh hg_timer vss vss
+    mos $pmos {*}$size(fresh) 1 power_on_fresh power_on_timer vdd vdd
+    mos $nmos {*}$size(fresh) 1 power_on_fresh power_on_timer vss vss
+    mos $pmos {*}$size(logic) 1 window_pull hg vdd vdd
+    mos $pmos {*}$size(logic) 1 window_pull hg_fresh vdd vdd
+    mos $pmos {*}$size(logic) 1 window_b power_on_fresh window_pull vdd
+    mos $nmos {*}$size(logic) 1 window_b hg window_mid vss
+    mos $nmos {*}$size(logic) 1 window_mid hg_fresh vss vss
+    mos $nmos {*}$size(logic) 1 window_b power_on_fresh vss vss
+    mos $pmos {*}$size(logic) 1 hg_window_b hg vdd vdd
+    mos $pmos {*}$size(logic) 1 hg_window_b hg_fresh vdd vdd
+    mos $nmos {*}$size(logic) 1 hg_window_b hg hg_window_mid vss
+    mos $nmos {*}$size(logic) 1 hg_window_mid hg_fresh vss vss
+    mos $pmos {*}$size(logic) 1 hg_window hg_window_b vdd vdd
+    mos $nmos {*}$size(logic) 1 hg_window hg_window_b vss vss
+    set y [row_end]
+
+    # power-on stack, power_on_timer at the top and vdd at the bottom; the
+    # rows meet on trunks
+    set total $size(power_on_sources)
+    set rows $size(power_on_rows)
+    set per_row [expr {($total + $rows - 1) / $rows}]
+    for {set first $total} {$first > 0} {incr first -$per_row} {
+        set last [expr {max($first - $per_row, 0)}]
+        set top [expr {$first == $total ? "power_on_timer" : "power_on_stack$first"}]
+        set bottom [expr {$last == 0 ? "vdd" : "power_on_stack$last"}]
+        row_start $y
+        stack $pmos {*}$size(power_on_source) $top timer_gate $bottom vdd [expr {$first - $last}]
+        set y [row_end]
+    }
+
+    # zero resistor
+    row_start $y
+    lassign $size(hold_zero) w l segments
+    resistor $w $l $segments hold hold_store vss
     set y [row_end]
 
     # held mirror: 100 fingers of 1 um in nine rows, the diode in the middle
@@ -465,21 +583,25 @@ proc discharge {y} {
         row_start $y
         foreach part $layout {
             if {$part eq "diode"} {
-                mos $nmos 1 20 1 hold hold hold_ground vss
+                mos $nmos {*}$size(mirror) 1 hold hold hold_ground vss
             } else {
-                mos $nmos 1 20 $part in hold hold_ground vss
+                mos $nmos {*}$size(mirror) $part in hold hold_ground vss
             }
         }
         set y [row_end]
     }
 
-    # C_K as 33 units in columns of three, and the zero's bypass
+    # C_K in columns of three, then the timer capacitors and the zero's bypass
+    set columns [expr {$size(hold_store) / 3}]
+    set half [expr {($columns + 1) / 2}]
     row_start $y
-    for {set i 0} {$i < 6} {incr i} { mim 30 30 3 hold_store hold_ground }
+    for {set i 0} {$i < $half} {incr i} { mim {*}$size(unit) 3 hold_store vss }
+    mim {*}$size(unit) $size(power_on_caps) power_on_timer vss
     set y [row_end]
     row_start $y
-    for {set i 0} {$i < 5} {incr i} { mim 30 30 3 hold_store hold_ground }
-    mim 25 25 1 hold hold_store
+    for {set i $half} {$i < $columns} {incr i} { mim {*}$size(unit) 3 hold_store vss }
+    mim {*}$size(unit) 1 hg_timer vss
+    mim {*}$size(bypass) 1 hold hold_store
     return [row_end]
 }
 
