@@ -34,7 +34,7 @@ in one place:
 | pair | pair_in (1 um) between pair_out and pair_sub (0.5 um each), a dummy at each end, all in wells on ktail; rail sense in its own well on out; boost diode and boost; the fast hold drive (fast_out and fast_ref in wells on fast_common, fast_switch, fast_tail, fast_diode, fast_sink, fast_off) |
 | window | timer sink and diode, hg timer source and reset, the two fresh inverters, the window_b and hg_window_b gates and the hg_window inverter |
 | power-on stack (four rows) | the 48 sources of 1 x 20 um, twelve to a row, joined drain to source on metal1 beside each device; the rows meet on trunks |
-| zero | the 4.3 MOhm zero resistor as 100 series segments of 43 um |
+| zero | the zero resistor (0.35 x 4300 um) as 100 series segments of 43 um |
 | mirror (nine rows) | 100 fingers of 1 um, eleven to a row, the diode in the middle of the fifth row |
 | MIM (two rows) | C_K as 36 units of 30 x 30 um in columns of three to vss, the power-on timer's three units, the hg timer's unit and the 25 x 25 um zero bypass |
 
