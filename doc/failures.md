@@ -213,3 +213,17 @@ at hg = 1 it meets the railed state at both hot corners: at ff_hot the CSA outpu
 1.72 V with a peak ratio of 1.46, at ss_hot at 1.37 V (headroom 0.33 V), and neither run
 prints a baseline shift. The schematic passes both. The hold loop needs a single operating
 point, or the benches a start that reaches the normal one.
+
+## Railed hold loop on the redrawn core in the pulse bench
+
+With the discharge path redrawn for the windowed hold aids, the extracted core passes its own
+sign-off (csa_gain 9.75, 8.69 and 10.74 mV/fC at tt, ss_cold and ff_hot), but the channel's
+pulse bench at tt lands in the railed state at high gain: the CSA output sits at 1.77 V
+(headroom 0.03 V) and the peak is 0.060 V, against 0.850 V for the schematic core from the
+same deck (`signoff sim signoff/channel.toml pulse --corner tt`, with and without
+`--schematic`, 2026-12-23). Low gain gives 0.822 V. Both operating points go through gmin
+stepping, and LVS matches, so the extracted core only tips the solver into the other DC state.
+The pulse bench starts from an operating point without leakage, and at DC both timer
+capacitors sit at vdd, so both windows are closed and none of the hold aids acts. The csa_step
+bench avoids this state through its 1 nA of leakage. Not fixed yet: the hold loop still needs
+a single operating point, or the bench a start that reaches the normal one.
