@@ -450,7 +450,7 @@ proc amplifier {y} {
 # zero resistor, the held mirror with its diode in the middle row, and the
 # MIMs of the hold capacitor and the two timers.
 
-# Sizes as w l (and segments or units where it applies), kept together for tuning
+# discharge sizes: w l, a count, or w and segment length with segments
 array set size {
     sub {0.5 4}
     rail_sink {1 20}
