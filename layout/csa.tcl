@@ -456,7 +456,7 @@ array set size {
     rail_sink {1 20}
     bleed {1 8}
     bleed_gate {1 1}
-    bleed_limit {1 20}
+    bleed_limit {1 8}
     bleed_limits 5
     boost_switch {1 4}
     boost_gate {1 1}
