@@ -142,3 +142,82 @@ Minor
      - Long power-up transients cost CPU at a 1 ns step.
      - The powerup bench allows a 20 us step after the ramp.
      - ``startup`` run time in the sign-off log.
+
+As-built leakage feedback
+-------------------------
+
+A later reading of the as-built leakage feedback, the benches and the waveforms of a
+five-corner sign-off run found the cases below (N1 to N7). No new simulation was part
+of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - At low gain with 10 nA the slow loop overshot after a full-scale hit, the
+       out-high flag fired, and the hold bleed drained the hold node with no gain
+       switch. The output showed a false hit of +61 to +66 mV 300 to 450 us later.
+     - The bleed, the tail boost and a weak fast hold drive act only inside a window
+       of about 0.8 ms that an hg rising edge opens. Nothing drains the hold node on an
+       excursion of the CSA output alone.
+     - Own row ``quiet`` (repeat bench, spur_mv, both gains, 0 and 10 nA, every
+       corner). Still open at ff_hot, high gain, 10 nA (15.7 mV, a dip 20 us after the
+       peak, not a false hit), listed in signoff/pending.
+   * - N2
+     - serious
+     - After power-up the held sink stayed empty for 100 to 250 ms with the CSA output
+       0.2 V under its working level, and settle_ms could not see it.
+     - A power-on window of 50 to 75 ms runs the fast hold drive, which fills the hold
+       node at a few nA. settle_ms now counts until the CSA output is within 10 mV and
+       out within 5 mV of the flat end of a 600 ms record.
+     - ``startup`` at 4 and 20 pF and own row ``startup_leak`` at 0.1 and 10 nA, every
+       corner (powerup bench).
+   * - N3
+     - serious
+     - The 4 fC decay at 10 nA overshot 30 to 41% at every corner, because the
+       mirror's transconductance grows a hundredfold with its current.
+     - The diode and the mirror return through one 30 MOhm source line, so both are
+       degenerated in the same ratio. C_K is 36 units returned to vss, with a 4 MOhm
+       zero.
+     - Own row ``overshoot`` (leakage bench, csa_overshoot_pct at 0 and 10 nA, both
+       gains, every corner).
+   * - N4
+     - minor
+     - The input sits one input-device Vsg under vdd while Cd returns to ground, so a
+       supply step of dV puts Cd x dV on Cf (4 fC per mV at 4 pF, 20 fC per mV at
+       20 pF).
+     - No circuit change. The datasheet gives the equivalent charge of a supply step
+       and of supply noise at 4 and 20 pF.
+     - Not covered yet. The supply-step bench and the datasheet come with the model
+       and are on the pending list.
+   * - N5
+     - minor
+     - At 10 nA the held mirror adds shot noise equal to the detector's, about 340 e at
+       a 1 us CR-RC.
+     - No circuit change. The enc row runs at zero leakage. The datasheet gives ENC at
+       0 and 10 nA from ``.noise`` and adds the detector's shot noise analytically.
+     - Not covered yet (datasheet, on the pending list).
+   * - N6
+     - minor
+     - The trim range had little room at its slow end: ss_hot picked code 0 at 4 pF,
+       and slow passives with fast transistors could leave code 0 too slow.
+     - Crossing runs with passives against transistors, including the trim bench.
+     - doc/crossings.md (``make crossings``) and the ``tp_hg`` and ``tp_lg`` rows.
+   * - N7
+     - minor
+     - The CSA could not be drawn as written. The kit's Magic generator draws
+       cap_mim_m3_1 only up to 30 x 30 um, and the CSA held 50 x 50 um MIMs and
+       res_high_po filters up to 4 mm long.
+     - The bias replicas, filters and level shifters moved to csa_bias, a leaf that
+       stays a schematic. Every MIM of the drawn core is a repeated unit of at most
+       30 x 30 um in the schematic too.
+     - ``drc``, ``lvs``, ``pex`` and the ``csa_gain`` row of signoff/csa.toml. The
+       channel rows still run on the csa schematic (signoff/pending,
+       csa_extracted_channel).

@@ -62,31 +62,59 @@ that the row names, and Where says which. Every figure comes from the schematic
 
 ## Where the circuit departs from the plan
 
-The blocks follow the architecture, with these changes, each explained in
-doc/failures.md: vref is a fixed share of vdd from a res_high_po divider; the leakage
-feedback has a third pair device mirrored out of the hold node, so a full-scale hit does
-not overcharge C_K; a flag that sees the CSA output railed high drains the hold node and
-briefly raises the tail, so a switch to high gain costs under 1 ms; a small sense
-device lowers the CSA output where the input device leaves little headroom (fast and
-hot); the open 400 fF plate is parked on the input; and the shaper gain is 5% above
-5.4 to make up for the charge that the CSA's finite gain loses at high gain.
+The blocks follow the architecture, with the changes below. Each is explained in
+doc/failures.md.
+
+- vref is a fixed share of vdd from a res_high_po divider.
+- The leakage feedback has a third pair device mirrored out of the hold node, so a
+  full-scale hit does not overcharge C_K.
+- The held diode and mirror return through one 30 MOhm source line in csa_bias, which
+  degenerates both in the same ratio and keeps the slow loop damped at 10 nA.
+- Two windows made of a MIM unit charged by a nA current open the hold aids: one for
+  about 0.8 ms after hg rises (a bleed of the hold capacitor while the CSA output sits
+  railed, a tail boost and a weak fast hold drive), one for 50 to 75 ms after power-up
+  (the fast hold drive, which fills the hold node). Nothing acts on an excursion of the
+  CSA output alone, so a hit's recovery cannot trigger a false hit.
+- A small sense device lowers the CSA output where the input device leaves little
+  headroom (fast and hot).
+- The open 400 fF plate is parked on the input.
+- The shaper gain is 5% above 5.4 to make up for the charge that the CSA's finite gain
+  loses at high gain.
+- The shaper's resistor legs are shorter and its trim span wider (0.75 to 1.40 us at tt),
+  so that the crossings of slow passives with fast transistors and the reverse stay in
+  range (doc/crossings.md).
+- Cf is drawn at 90 fF, because the drawn core adds about 10 fF of coupling from its input
+  side to its output side.
 
 ## Use
 
-Two commands set up and check everything on a fresh machine with ngspice, the SKY130
-kit under `$PDK_ROOT` and `signoff` on the path:
+Two commands set up and check everything on a fresh machine with ngspice, Magic, netgen,
+the SKY130 kit under `$PDK_ROOT` and `signoff` on the path:
 
 ```
 make sim     # the channel at typical: full-scale pulse at both gains, then the production trim
-make test    # installs the Python packages, runs the tests, then signoff run signoff/channel.toml
+make test    # draws the CSA core, installs the Python packages, runs the tests, then signoff
+             # run on signoff/csa.toml (the drawn core) and signoff/channel.toml
 ```
 
 The project needs `signoff`, the sign-off command of this workplace. Its last line is
 the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list (signoff/pending), which CI prints.
 
-`.ci/run` installs what the tests use and calls `make test`. `make table` rewrites
-data/tp_table.csv, the nominal peaking time per code, from the transistors at tt.
+`.ci/run` installs what the tests use and calls `make test`. Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | Runs layout/csa.tcl in Magic and writes build/layout/csa.gds |
+| `make plot` | Draws doc/csa_layout.png from that GDS |
+| `make table` | Rewrites data/tp_table.csv, the nominal peaking time per code, from the transistors at tt |
+| `make crossings` | Runs each block's shortest bench and the trim at the crossings of the ranges (crossings/crossings.toml, outside CI); results in doc/crossings.md |
+| `make enc-schematic` | ENC at every corner on the schematic alone, for the results table |
+
+The CSA core is drawn (doc/csa_layout.md) and signed off alone by signoff/csa.toml: DRC,
+LVS, extraction and its step per fC on the extracted core. The channel's rows still
+simulate the csa schematic, because with the extracted core the operating point at high
+gain lands in the hold loop's second, railed DC state (signoff/pending).
 
 ## Ports
 
@@ -108,18 +136,27 @@ data/tp_table.csv, the nominal peaking time per code, from the transistors at tt
 | trim (command, benches/trim.py) | injection for the trim, exact 1 ns pulse for ENC | tp_hg_us, tp_lg_us, code_hg, code_lg, enc_e, tp_untrimmed_us | enc, enc_20p, tp_hg, tp_lg, tp_untrimmed |
 | pulse | injection, full scale | peak_v, tp_us, baseline_v | function_typical, function |
 | linearity | exact 1 ns pulses, six charges a gain | inl_pct | inl |
-| leakage | injection, full scale and 4 fC, at 0 and 10 nA | shift_mv, csa_dc_v, csa_headroom_v, peak_ratio, csa_decay_us | baseline, csa_dc, csa_headroom, peak_ratio, csa_decay |
-| powerup | none, supply ramp 0 to VDD in 10 us | settle_ms | startup |
+| leakage | injection, full scale and 4 fC, at 0 and 10 nA | shift_mv, csa_dc_v, csa_headroom_v, peak_ratio, csa_decay_us, csa_overshoot_pct | baseline, csa_dc, csa_headroom, peak_ratio, csa_decay, overshoot |
+| powerup | none, supply ramp 0 to VDD in 10 us, 0, 0.1 and 10 nA | settle_ms | startup, startup_leak |
 | csa_loop, shaper_loop | none, Tian's loop break | pm_deg | csa_pm, shaper_pm |
 | power | none, idle | power_uw | power |
-| repeat | exact pulses, full scale, 1 ms apart | repeat_ratio | repeat |
-| toggle | exact 20 fC pulse 1 ms after hg changes | toggle_ratio | toggle |
+| repeat | exact pulses, full scale, 1 ms apart | repeat_ratio, spur_mv | repeat, quiet |
+| toggle | exact 20 fC pulse 1 ms after hg changes, 0, 1 and 10 nA | toggle_ratio | toggle |
+| step (signoff/csa.toml) | exact pulse into the drawn core, loaded by the shaper, 1 nA | csa_gain_mv_fc | csa_gain |
 
 shift_mv is printed only while the CSA output is inside its band (0.85 V up to VDD - 0.35 V)
 and the full-scale peak with leakage is within 10% of the one without, so a railed CSA
-fails the baseline row. The rows csa_dc, csa_headroom, peak_ratio, csa_decay, repeat and
-toggle are our own, in signoff/channel.toml. The planted fault tests/faults/weak_feedback.patch
-builds the held mirror with a gain of 20 and must fail the baseline row.
+fails the baseline row. settle_ms is the time until the CSA output is within 10 mV and out
+within 5 mV of the levels at the flat end of a 600 ms record. spur_mv is the largest
+excursion of out from its baseline between two hits, from 20 us after the first peak, and
+csa_overshoot_pct the overshoot of the CSA output's return after 4 fC. The rows csa_dc,
+csa_headroom, peak_ratio, csa_decay, overshoot, startup_leak, repeat, quiet and toggle are
+our own, in signoff/channel.toml, and csa_gain is in signoff/csa.toml.
+
+Two faults are planted. tests/faults/weak_feedback.patch builds the held mirror with a
+gain of 20 (in the schematic and the layout) and must fail the baseline row.
+tests/faults/diode_source_to_ground.patch draws the held diode's source strap to vss
+instead of the source line and must fail LVS of the drawn core.
 
 ## Production trim
 
@@ -140,10 +177,12 @@ model, because the injection capacitor moves with the MIM corner.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a block (csa, shaper, bias, inject) and the channel's wiring |
+| spice/ | One subcircuit a block (csa, the drawn core; csa_bias, its bias and level shifters; shaper, bias, inject) and the channel's wiring |
+| layout/ | The Magic script that draws the CSA core from the kit's device generators |
+| crossings/ | The configuration of the crossing runs, outside CI |
 | benches/ | ngspice decks, the trim command bench and the post-processing |
 | tools/shaping/ | Waveform reader, pulse and INL measurement, production trim |
 | data/ | The nominal tp(code) table, generated by tools/make_tp_table.py |
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | tests/ | Tests of the tools, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | The design review table and the design failures log |
+| doc/ | The design review table, the design failures log, the crossing runs and the CSA layout notes with its plot |

@@ -245,6 +245,12 @@ source line (11.0 mV) moved it (scratch runs of the repeat deck at ff_hot, high 
 Keeping the common source above the input after a hit needs more headroom for ktail at
 ff_hot, which is the open ktail headroom item.
 
+With Cf drawn at 90 fF the same point reads 15.7 mV (2.5 to 8.2 mV elsewhere, `signoff sim
+signoff/channel.toml repeat --schematic`, all corners, 2026-12-23), since the CSA step is 11%
+larger. A third attempt raised the source-line resistor from 30 to 45 MOhm, which slows the
+loop at 10 nA. It gave 15.6 mV at ff_hot, so the dip does not come from the loop's speed, and
+the resistor went back to 30 MOhm. The row stays open with its best figure.
+
 ## Empty hold node after power-up
 
 The out-high flag drained the hold node while the clamp held the CSA output at the rail, and
@@ -305,6 +311,12 @@ its held peak (toggle bench, all corners, 23 Dec 2026). The CSA output returns f
 at only the pair's current into 100 fF, and at ff_hot the hg window is the shortest. The
 small-leakage case (1 nA) that used to sit below its band for 3 ms now gives 0.998 to 1.001.
 
+Fix: the five bleed limiters are 8 um long instead of 20 um, so the bleed runs at about
+20 nA inside the window. The out-high flag still stops it once the CSA output is back, so a
+stronger bleed does not overshoot. With Cf drawn at 90 fF, ff_hot then gives 0.991 at zero
+leakage and 0.999 and 1.010 at 1 and 10 nA (`signoff sim signoff/channel.toml toggle
+--schematic --corner ff_hot`, 2026-12-23).
+
 ## Railed hold loop on the redrawn core in the pulse bench
 
 With the discharge path redrawn for the windowed hold aids, the extracted core passes its own
@@ -318,3 +330,10 @@ The pulse bench starts from an operating point without leakage, and at DC both t
 capacitors sit at vdd, so both windows are closed and none of the hold aids acts. The csa_step
 bench avoids this state through its 1 nA of leakage. Not fixed yet: the hold loop still needs
 a single operating point, or the bench a start that reaches the normal one.
+
+Two more attempts. Raising the source line's base from 0.1 to 0.3 V, so that the mirror is
+further off with hold at 0 V, left the pulse bench where it was (0.060 V at tt, high gain,
+extracted core, every corner railed at high gain). A `.nodeset` of the hold node and the CSA
+output at their working levels did not change the operating point either, since ngspice's
+gmin stepping lands in the same state. The channel's rows are therefore simulated on the csa
+schematic for now, and the drawn core is signed off by its own configuration.
