@@ -337,3 +337,17 @@ extracted core, every corner railed at high gain). A `.nodeset` of the hold node
 output at their working levels did not change the operating point either, since ngspice's
 gmin stepping lands in the same state. The channel's rows are therefore simulated on the csa
 schematic for now, and the drawn core is signed off by its own configuration.
+
+## Operating point of the toggle bench at ff_cold with 1 nA
+
+With the toggle row run at 1 nA as well, both ff_cold points at that leakage failed in the
+sign-off run on a clean clone of 48bfd55 (2026-12-23). At low gain the bench's operating
+point did not converge (dynamic and true gmin stepping and source stepping all failed), and
+ngspice's transient start left the CSA output railed low at 0.07 to 0.11 V for the whole
+1 ms record, so the ratio read 0.087 (switch to low gain) and 114.6 (switch to high gain,
+whose held run is the low-gain one). A plain `.op` of the same deck converges to the
+normal state (CSA output 1.385 V), so this is the solver's start rather than the circuit's
+behaviour, which the powerup bench shows from a real supply ramp. With more gmin and source
+steps the plain `.op` failed too and fell back to the transient start (CSA output 1.90 V).
+Other options for the tran's own start were not tried. The 1 nA case is now its own row,
+toggle_1n, listed as open, and the toggle row keeps 0 and 10 nA, where it was met before.
