@@ -113,7 +113,8 @@ def leakage(_args):
         before = time < ARRIVAL
         if np.count_nonzero(before) < 2:
             raise WaveformError(f"decay_{level}.txt: no samples before the pulse")
-        excursion = np.abs(csa - np.mean(csa[before]))
+        signed = csa - np.mean(csa[before])
+        excursion = np.abs(signed)
         top = int(np.argmax(excursion))
         if time[top] < ARRIVAL or excursion[top] < 5e-3:
             raise WaveformError(f"decay_{level}.txt: no CSA step after the pulse")
@@ -124,19 +125,12 @@ def leakage(_args):
             decay = time[-1] - ARRIVAL
             print(f"# {level}A: the CSA output is still above 1/e of its step at the record's end")
         print(f"csa_decay_us = {decay * 1e6:.3f}")
-        print(f"csa_overshoot_pct = {overshoot_percent(time, csa, ARRIVAL):.3f}")
+        print(f"csa_overshoot_pct = {overshoot_percent(time, signed, top):.3f}")
 
 
-def overshoot_percent(time, value, arrival):
-    """Largest swing past the starting level after the step, in % of the step."""
-    before = time < arrival
-    if np.count_nonzero(before) < 2:
-        raise WaveformError(f"fewer than two samples before the arrival at {arrival:g} s")
-    excursion = value - np.mean(value[before])
-    top = int(np.argmax(np.abs(excursion)))
+def overshoot_percent(time, excursion, top):
+    """Largest swing past the starting level after the step at index top, in % of the step."""
     step = excursion[top]
-    if time[top] < arrival or abs(step) < 1e-3:
-        raise WaveformError("no step after the arrival")
     recovered = np.flatnonzero(np.abs(excursion[top:]) < abs(step) / np.e)
     if not recovered.size or time[-1] - time[top] < 4 * (time[top + recovered[0]] - time[top]):
         raise WaveformError("record too short to show the return past the starting level")
