@@ -3,13 +3,18 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 CROSSING_JOBS ?= 2
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
+
+# the channel's Verilog-A model, compiled for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/channel.va -o build/model/channel.osdi
 
 # the drawn CSA core, from its script
 layout:
@@ -20,11 +25,11 @@ plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/csa.gds doc/csa_layout.png --width 700
 
 # the drawn core's own sign-off, then the channel's; each prints its verdict last
-test: layout unit
+test: model layout unit
 	signoff run signoff/csa.toml; core=$$?; signoff run $(CONFIG); exit $$((core || $$?))
 
 # the channel at typical: one full-scale pulse per gain, then the production trim
-sim: deps
+sim: deps model
 	signoff sim $(CONFIG) pulse --corner tt
 	signoff sim $(CONFIG) trim --corner tt
 

@@ -63,7 +63,7 @@ def _deck(setup, title, params, control):
     return "\n".join(lines)
 
 
-def _run(setup, name, text, record):
+def run_deck(setup, name, text, record):
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     deck.write_text(text)
@@ -98,7 +98,7 @@ def injected_pulse(setup, gain, code, charge=None):
     params = _base_params(setup, gain, code) | {"vinj_level": f"{charge / NOMINAL_CINJ:.6g}"}
     name = f"pulse_{gain}_code{code}"
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
-    record = _run(setup, name, _deck(setup, f"{gain} pulse at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, _deck(setup, f"{gain} pulse at code {code}", params, control), f"{name}.txt")
     return _measure(record)
 
 
@@ -107,7 +107,7 @@ def exact_pulse(setup, gain, code, charge=ENC_CHARGE):
     params = _base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "exact_charge": f"{charge:.6g}"}
     name = f"exact_{gain}_code{code}"
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
-    record = _run(setup, name, _deck(setup, f"{gain} exact pulse at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, _deck(setup, f"{gain} exact pulse at code {code}", params, control), f"{name}.txt")
     return _measure(record)
 
 
@@ -120,7 +120,7 @@ def output_noise(setup, gain, code):
         "setplot noise2",
         f"echo $&onoise_total > {name}.txt",
     ]
-    record = _run(setup, name, _deck(setup, f"{gain} output noise at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, _deck(setup, f"{gain} output noise at code {code}", params, control), f"{name}.txt")
     try:
         value = float(record.read_text().split()[0])
     except (IndexError, ValueError):

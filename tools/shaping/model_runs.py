@@ -1,0 +1,161 @@
+"""Block runs that set the channel model's parameters, and runs of the model itself."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .channel_run import ARRIVAL, FIXTURE, ROOT, SimulationError, run_deck
+from .waveform import WaveformError, read_wrdata
+
+OSDI = ROOT / "build" / "model" / "channel.osdi"
+STEP_RECORD = 7e-6
+SHAPER_STEP = -0.4
+# about the CSA's own edge, so the shaper's input stage does not slew
+SHAPER_EDGE = 100e-9
+NOISE_SWEEP = "dec 20 10 1g"
+
+# the blocks as spice/channel.spice wires them
+CSA_BLOCKS = [
+    "xinject in strobe vinj vdd 0 inject",
+    "xcsa in csa_out csa_out hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot",
+    "+ out_shifted hold_ground vdd 0 csa",
+    "xcsa_bias csa_out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot",
+    "+ out_shifted hold_ground vdd 0 csa_bias",
+    "xbias ibias hg icsa ishaper ktail vref vdd 0 bias",
+    "xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd 0 shaper",
+]
+SHAPER_BLOCKS = [
+    "xbias ibias hg icsa ishaper ktail vref vdd 0 bias",
+    "xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd 0 shaper",
+    "* the CSA's bias diode, a load on ktail, and a stepped source for the CSA output",
+    "xicsa_load icsa icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    "rktail_load ktail 0 1meg",
+    "* the fixture's detector and strobe are unused here",
+    "rin_park in 0 1meg",
+    "vstrobe strobe_level 0 dc 0",
+    "vdrive csa_out 0 pwl(0 {drive_level} {step_at} {drive_level} {step_at + drive_edge} {drive_level + drive_step})",
+]
+PINS = "in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0"
+
+
+def _settings(gain, code, cd, leak=0):
+    return {"hg": 1 if gain == "hg" else 0, "code": code, "cd": f"{cd:.6g}", "leak": leak}
+
+
+def _deck(title, includes, elements, params, control):
+    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes]
+    lines += [f'.include "{FIXTURE}"', ""] + elements + [""]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def _transistor_includes(setup):
+    includes = [setup.header]
+    if setup.netlist is not None:
+        includes.append(setup.netlist)
+    return includes
+
+
+def _record(path, vectors):
+    try:
+        wave = read_wrdata(path)
+    except WaveformError as error:
+        raise SimulationError(str(error)) from None
+    for vector in vectors:
+        if vector not in wave:
+            raise SimulationError(f"{path}: no vector {vector}")
+    return wave
+
+
+def csa_block(setup, gain, code, charge):
+    """CSA output, input level and supply current around an exact charge, the shaper as its load."""
+    name = f"csa_block_{gain}"
+    elements = CSA_BLOCKS + [
+        "vstrobe strobe_level 0 dc 0",
+        f"iexact 0 in pulse(0 {{exact_charge / 1n}} {ARRIVAL:g} 0.1n 0.1n 0.9n 1)",
+    ]
+    params = _settings(gain, code, setup.cd) | {"exact_charge": f"{charge:.6g}"}
+    vectors = ["v(csa_out)", "v(in)", "i(vsupply)"]
+    control = [f"save {' '.join(vectors)}", f"tran 2n {ARRIVAL + STEP_RECORD:g} 0 5n",
+               f"wrdata {name}.txt {' '.join(vectors)}"]
+    deck = _deck(f"CSA block, {gain}, exact {charge:g} C", _transistor_includes(setup), elements, params, control)
+    return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time"] + vectors)
+
+
+def shaper_block(setup, code, drive_level):
+    """Shaper output after a step on its input, from a source at the CSA's output level."""
+    name = f"shaper_block_code{code}"
+    params = _settings("hg", code, setup.cd) | {
+        "drive_level": f"{drive_level:.6g}", "drive_step": SHAPER_STEP, "drive_edge": f"{SHAPER_EDGE:g}",
+        "step_at": f"{ARRIVAL:g}"}
+    control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
+    deck = _deck(f"shaper block, code {code}", _transistor_includes(setup), SHAPER_BLOCKS, params, control)
+    return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time", "v(out)"])
+
+
+def channel_noise(setup, gain, code):
+    """Output noise density of the transistor channel, V^2/Hz against frequency."""
+    name = f"channel_noise_{gain}"
+    elements = [f"xdut {PINS} channel", "vstrobe strobe_level 0 dc 0", "inoise 0 in dc 0 ac 1"]
+    includes = _transistor_includes(setup) + [ROOT / "spice" / "channel.spice"]
+    control = [f"noise v(out) inoise {NOISE_SWEEP}", "setplot noise1",
+               f"wrdata {name}.txt onoise_spectrum"]
+    deck = _deck(f"channel output noise, {gain}", includes, elements, _settings(gain, code, setup.cd), control)
+    return _spectrum(run_deck(setup, name, deck, f"{name}.txt"))
+
+
+def _spectrum(path):
+    wave = _record(path, ["frequency", "onoise_spectrum"])
+    return wave["frequency"], wave["onoise_spectrum"] ** 2
+
+
+def model_instance(params):
+    fields = " ".join(f"{name}={value:.6g}" for name, value in params.items())
+    return [f"nchannel {PINS} channel_model", f".model channel_model channel {fields}"]
+
+
+def _model_deck(title, params, elements, settings, control):
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing; build the model with `make model`")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise SimulationError("SIGNOFF_VDD is not set; run this bench through signoff")
+    settings = {"vdd": vdd} | settings
+    control = [f"pre_osdi {OSDI}"] + control
+    return _deck(title, [], model_instance(params) + elements, settings, control)
+
+
+def model_pulse(setup, params, gain, code, charge):
+    """Model output after an exact charge, with the same fixture as the transistors."""
+    name = f"model_pulse_{gain}"
+    elements = ["vstrobe strobe_level 0 dc 0",
+                f"iexact 0 in pulse(0 {{exact_charge / 1n}} {ARRIVAL:g} 0.1n 0.1n 0.9n 1)"]
+    settings = _settings(gain, code, setup.cd) | {"exact_charge": f"{charge:.6g}"}
+    control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
+    deck = _model_deck(f"model pulse, {gain}", params, elements, settings, control)
+    return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time", "v(out)"])
+
+
+def model_noise(setup, params, gain, code, tag="model"):
+    """Output noise density of the model, V^2/Hz against frequency."""
+    name = f"{tag}_noise_{gain}"
+    elements = ["vstrobe strobe_level 0 dc 0", "inoise 0 in dc 0 ac 1"]
+    control = [f"noise v(out) inoise {NOISE_SWEEP}", "setplot noise1", f"wrdata {name}.txt onoise_spectrum"]
+    deck = _model_deck(f"model output noise, {gain}", params, elements, _settings(gain, code, setup.cd), control)
+    return _spectrum(run_deck(setup, name, deck, f"{name}.txt"))
+
+
+def band_rms(frequency, density, low=10.0, high=1e9):
+    """rms of a power density integrated over [low, high] by the trapezoid rule in frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError("fewer than two noise points inside the band")
+    return float(np.sqrt(np.trapezoid(density[inside], frequency[inside])))
+
+
+def folder_file(setup, name):
+    return Path(setup.folder) / name
