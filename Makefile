@@ -2,6 +2,8 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 CROSSING_JOBS ?= 2
+SWEEP_JOBS ?= 2
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep
 
@@ -46,3 +48,10 @@ crossings:
 	mkdir -p build
 	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# the model fitted at every corner, then its linearity sweep and trim-code table into doc/
+sweep: deps model
+	mkdir -p build
+	signoff sim -j $(SWEEP_JOBS) $(CONFIG) model --corner $(CORNERS) --out build/sweep > build/sweep.log 2>&1; \
+		status=$$?; cat build/sweep.log; exit $$status
+	$(PYTHON) tools/model_sweep.py build/sweep doc

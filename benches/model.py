@@ -51,19 +51,28 @@ def before(wave, vector):
 
 def csa_parameters(setup, params, figures):
     for gain in ("hg", "lg"):
-        wave = csa_block(setup, gain, DEFAULT_CODE, FULL_SCALE_CHARGE[gain])
-        fit = fit_csa(wave["time"], wave["v(csa_out)"], ARRIVAL, FULL_SCALE_CHARGE[gain])
-        params[f"gain_{gain}"] = fit.gain
+        fits = {}
+        for charge in (TEST_CHARGE[gain], FULL_SCALE_CHARGE[gain]):
+            wave = csa_block(setup, gain, DEFAULT_CODE, charge)
+            fits[charge] = fit_csa(wave["time"], wave["v(csa_out)"], ARRIVAL, charge)
+        small, large = TEST_CHARGE[gain], FULL_SCALE_CHARGE[gain]
+        fit = fits[large]
+
+        # step(x) = g x (1 - c g x) through both charges, x in fC
+        linear, compress = compression(small * 1e15, fits[small].gain, large * 1e15, fit.gain)
+        params[f"gain_{gain}"] = linear
+        params[f"compress_{gain}"] = compress
         params[f"rise_{gain}"] = fit.rise
         params[f"loss_{gain}"] = fit.loss
         params[f"recover_{gain}"] = fit.recover
         params[f"decay_{gain}"] = fit.decay
-        figures[f"csa_gain_{gain}_mv_fc"] = fit.gain * 1e3
+        figures[f"csa_gain_{gain}_mv_fc"] = linear * 1e3
+        figures[f"csa_compress_{gain}_pct"] = 100 * compress * linear * large * 1e15
         figures[f"csa_rise_{gain}_ns"] = fit.rise * 1e9
         figures[f"csa_loss_{gain}_pct"] = fit.loss * 100
         figures[f"csa_recover_{gain}_us"] = fit.recover * 1e6
         figures[f"csa_decay_{gain}_us"] = fit.decay * 1e6
-        figures[f"csa_fit_{gain}_pct"] = fit.rms_error * 100
+        figures[f"csa_fit_{gain}_pct"] = max(item.rms_error for item in fits.values()) * 100
         if gain == "hg":
             supply = float(environment("SIGNOFF_VDD"))
             params["input_vsg"] = supply - before(wave, "v(in)")
@@ -72,6 +81,16 @@ def csa_parameters(setup, params, figures):
     figures["input_vsg_v"] = params["input_vsg"]
     figures["supply_current_ua"] = params["supply_current"] * 1e6
     return level
+
+
+def compression(small, small_gain, large, large_gain):
+    """Linear gain g and compression c of y = g x (1 - c g x) from the gains y/x at two inputs."""
+    if not 0 < small < large:
+        raise WaveformError("compression needs two rising inputs")
+    linear = (small_gain * large - large_gain * small) / (large - small)
+    if not linear > 0:
+        raise WaveformError(f"gains {small_gain:.4g} and {large_gain:.4g} give no positive linear gain")
+    return linear, (linear - large_gain) / (linear**2 * large)
 
 
 def shaper_parameters(setup, params, figures, level):
@@ -83,11 +102,21 @@ def shaper_parameters(setup, params, figures, level):
         if code == DEFAULT_CODE:
             params["shaper_lag"] = fits[code].lag
             params["baseline"] = before(wave, "v(out)")
+            large = measure_pulse(wave["time"], wave["v(out)"], ARRIVAL).peak
+
+    # the peak at half the step sets the compression; the fitted gains are scaled to the linear one
+    half = shaper_block(setup, DEFAULT_CODE, level, step=SHAPER_STEP / 2)
+    small = measure_pulse(half["time"], half["v(out)"], ARRIVAL).peak
+    linear, compress = compression(0.5, small / 0.5, 1.0, large)
+    scale = linear / large
+    params["shaper_compress"] = compress
+    figures["shaper_compress_pct"] = 100 * compress * linear
+
     params["tau0"] = fits[0].tau
-    params["shaper_gain"] = fits[0].gain
+    params["shaper_gain"] = fits[0].gain * scale
     for bit, code in enumerate(BIT_CODES):
         params[f"tau_bit{bit}"] = fits[code].tau - fits[0].tau
-        params[f"gain_bit{bit}"] = fits[code].gain - fits[0].gain
+        params[f"gain_bit{bit}"] = (fits[code].gain - fits[0].gain) * scale
         figures[f"tau_bit{bit}_us"] = params[f"tau_bit{bit}"] * 1e6
     figures["tau0_us"] = params["tau0"] * 1e6
     figures["shaper_gain"] = params["shaper_gain"]

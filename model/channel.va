@@ -22,6 +22,10 @@ module channel(in, strobe, vinj, hg, trim0, trim1, trim2, trim3, ibias, out, vdd
     parameter real loss_lg = 0.02 from [0:1);
     parameter real recover_hg = 1e-6 from (0:inf);
     parameter real recover_lg = 1.5e-6 from (0:inf);
+    // compression of the CSA step and of the shaper output, per volt of step or pulse
+    parameter real compress_hg = 0;
+    parameter real compress_lg = 0;
+    parameter real shaper_compress = 0;
     parameter real decay_hg = 200e-6 from (0:inf);
     parameter real decay_lg = 100e-6 from (0:inf);
     // held mirror: integrates the CSA offset so that DC leakage leaves no offset
@@ -59,7 +63,8 @@ module channel(in, strobe, vinj, hg, trim0, trim1, trim2, trim3, ibias, out, vdd
     parameter real ibias_resistance = 60e3 from (0:inf);
     parameter real output_resistance = 100 from (0:inf);
 
-    real supply, high, tau, stage_gain, gain, rise, loss, recover, decay, strobe_on;
+    real supply, high, tau, stage_gain, gain, rise, loss, recover, compress, decay, strobe_on;
+    real step;
     real ideal, top, bottom, shaped, excess;
 
     analog begin
@@ -90,6 +95,7 @@ module channel(in, strobe, vinj, hg, trim0, trim1, trim2, trim3, ibias, out, vdd
         rise = high * rise_hg + (1 - high) * rise_lg;
         loss = high * loss_hg + (1 - high) * loss_lg;
         recover = high * recover_hg + (1 - high) * recover_lg;
+        compress = high * compress_hg + (1 - high) * compress_lg;
         decay = high * decay_hg + (1 - high) * decay_lg;
 
         // series noise source
@@ -111,7 +117,8 @@ module channel(in, strobe, vinj, hg, trim0, trim1, trim2, trim3, ibias, out, vdd
         // CSA output step, falling with charge, short by the share that the shaper's input draws
         // until its coupling capacitor has charged; the series noise is amplified by (Cd + Cf) / Cf
         I(deficit) <+ V(deficit) + ddt(recover * V(deficit)) - ddt(recover * V(charge));
-        I(csa) <+ V(csa) + gain * (V(charge) - loss * V(deficit)) - V(series) + ddt(rise * V(csa));
+        step = gain * (V(charge) - loss * V(deficit));
+        I(csa) <+ V(csa) + step * (1 - compress * step) - V(series) + ddt(rise * V(csa));
 
         // CR-RC and the amplifier lag; the shaper inverts
         I(cr) <+ V(cr) + ddt(tau * V(cr)) - ddt(tau * V(csa));
@@ -119,7 +126,7 @@ module channel(in, strobe, vinj, hg, trim0, trim1, trim2, trim3, ibias, out, vdd
         I(lag) <+ V(lag) + ddt(shaper_lag * V(lag)) + stage_gain * V(rc);
 
         // baseline and full-scale clipping, smooth at both rails
-        ideal = baseline + V(lag);
+        ideal = baseline + V(lag) * (1 - shaper_compress * V(lag));
         top = supply - top_margin;
         bottom = floor_margin;
         // softplus written so that a far-off value cannot overflow exp()

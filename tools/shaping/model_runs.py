@@ -84,11 +84,11 @@ def csa_block(setup, gain, code, charge):
     return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time"] + vectors)
 
 
-def shaper_block(setup, code, drive_level):
+def shaper_block(setup, code, drive_level, step=SHAPER_STEP):
     """Shaper output after a step on its input, from a source at the CSA's output level."""
-    name = f"shaper_block_code{code}"
+    name = f"shaper_block_code{code}" + ("" if step == SHAPER_STEP else f"_step{abs(step) * 1e3:.0f}mv")
     params = _settings("hg", code, setup.cd) | {
-        "drive_level": f"{drive_level:.6g}", "drive_step": SHAPER_STEP, "drive_edge": f"{SHAPER_EDGE:g}",
+        "drive_level": f"{drive_level:.6g}", "drive_step": f"{step:.6g}", "drive_edge": f"{SHAPER_EDGE:g}",
         "step_at": f"{ARRIVAL:g}"}
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
     deck = _deck(f"shaper block, code {code}", _transistor_includes(setup), SHAPER_BLOCKS, params, control)
@@ -116,25 +116,25 @@ def model_instance(params):
     return [f"nchannel {PINS} channel_model", f".model channel_model channel {fields}"]
 
 
-def _model_deck(title, params, elements, settings, control):
+def _model_deck(title, params, elements, settings, control, vdd=None):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} is missing; build the model with `make model`")
-    vdd = os.environ.get("SIGNOFF_VDD")
+    vdd = vdd or os.environ.get("SIGNOFF_VDD")
     if not vdd:
-        raise SimulationError("SIGNOFF_VDD is not set; run this bench through signoff")
+        raise SimulationError("no supply given and SIGNOFF_VDD is not set")
     settings = {"vdd": vdd} | settings
     control = [f"pre_osdi {OSDI}"] + control
     return _deck(title, [], model_instance(params) + elements, settings, control)
 
 
-def model_pulse(setup, params, gain, code, charge):
+def model_pulse(setup, params, gain, code, charge, vdd=None):
     """Model output after an exact charge, with the same fixture as the transistors."""
     name = f"model_pulse_{gain}"
     elements = ["vstrobe strobe_level 0 dc 0",
                 f"iexact 0 in pulse(0 {{exact_charge / 1n}} {ARRIVAL:g} 0.1n 0.1n 0.9n 1)"]
     settings = _settings(gain, code, setup.cd) | {"exact_charge": f"{charge:.6g}"}
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
-    deck = _model_deck(f"model pulse, {gain}", params, elements, settings, control)
+    deck = _model_deck(f"model pulse, {gain}", params, elements, settings, control, vdd)
     return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time", "v(out)"])
 
 
