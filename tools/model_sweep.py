@@ -186,14 +186,12 @@ def main():
         if not output.is_dir():
             raise SimulationError(f"{output}: no such folder")
         nominal = {gain: TrimTable.load(TABLE, gain).tp for gain in ("hg", "lg")}
-        results = {}
-        sources = []
+        results, instances = {}, {}
         for name, vdd in corners():
-            params, source = fitted(args.runs, name)
+            instances[name], _ = fitted(args.runs, name)
             folder = Path(args.work) / name
             folder.mkdir(parents=True, exist_ok=True)
-            results[name] = sweep_corner(name, vdd, params, folder)
-            sources.append(source)
+            results[name] = sweep_corner(name, vdd, instances[name], folder)
         origin = f"on {date.today().isoformat()} at {revision()}, from {Path(args.runs)}"
     except (SimulationError, WaveformError, OSError, ValueError) as error:
         print(f"sweep failed: {error}", file=sys.stderr)
@@ -204,6 +202,9 @@ def main():
     write_csv(output / "model_trim_table.csv", ["corner", "code", "tp_hg_us", "tp_lg_us"],
               [[name, code, f"{table['hg'][code] * 1e6:.4f}", f"{table['lg'][code] * 1e6:.4f}"]
                for name, (_, _, table, _) in results.items() for code in range(CODES)], origin)
+    names = sorted({key for params in instances.values() for key in params})
+    write_csv(output / "model_params.csv", ["parameter"] + list(instances),
+              [[key] + [f"{instances[corner].get(key, float('nan')):.6g}" for corner in instances] for key in names], origin)
     summary(output / "model_sweep.md", results, nominal, origin)
     plots(output, results, nominal)
     for name, (_, inl, _, trim) in results.items():
