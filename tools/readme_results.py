@@ -46,11 +46,14 @@ def read_values(path):
     return rows
 
 
-def sources(values):
-    """The netlists behind each row, in words."""
+def sources(values, specs):
+    """The netlists behind each row, in words; a model row compares the model with them."""
     found = {}
     for entry in values:
         word = SOURCE_WORDS.get(entry["netlist"], entry["netlist"])
+        spec = specs.get(entry["row"], {})
+        if spec.get("figure", "").startswith("model."):
+            word = f"model against the {word}"
         found.setdefault(entry["row"], [])
         if word not in found[entry["row"]]:
             found[entry["row"]].append(word)
@@ -102,7 +105,7 @@ def main():
 
     try:
         specs = rows_of(args.config)
-        rows = table_rows(args.table, specs, sources(read_values(args.values)))
+        rows = table_rows(args.table, specs, sources(read_values(args.values), specs))
         rows.append(schematic_enc(args.schematic_trim, specs["enc"]))
         text = args.readme.read_text()
         if BEGIN not in text or END not in text:
