@@ -351,3 +351,39 @@ behaviour, which the powerup bench shows from a real supply ramp. With more gmin
 steps the plain `.op` failed too and fell back to the transient start (CSA output 1.90 V).
 Other options for the tran's own start were not tried. The 1 nA case is now its own row,
 toggle_1n, listed as open, and the toggle row keeps 0 and 10 nA, where it was met before.
+
+## Model peak 2.1% high with a one-pole CSA
+
+The first model took the CSA as a charge gain with one rise pole and one decay pole,
+fitted to the CSA output of the block run (CSA with the shaper as its load, exact 20 fC
+and 100 fC). At tt the model's full-scale peak was 2.15% above the transistors' at high
+gain (`signoff sim signoff/channel.toml model --corner tt`, first version of
+benches/model.py). The CSA output does not step and stay: it falls to about 0.83 of its
+final step in 50 ns and creeps the rest of the way over about 1 us, because the shaper's
+input resistor loads the CSA while the coupling capacitor charges, and the loop gain into
+that load is only some hundreds. The decay pole had been fitted to this creep and ran
+into its upper bound.
+
+Fix: the model has a share of the step that the shaper's input takes and gives back with
+its own time constant (loss and recover, 9% and 1 us at high gain, tt), fitted from the
+same run. The fits are also made at full-scale charge, with a compression term from a
+second run at the test charge. The error fell to 1.75%.
+
+## Model shaper fitted to the whole pulse
+
+With the shaper's step response fitted as a CR-RC with a lag over 4 us, the fitted
+curve missed the real one by about 1% rms, with the peak 0.4% high and 20 ns early: the
+real pulse's late tail falls faster than a CR-RC. Weighting the tail as much as the peak
+placed the peak wrong.
+
+Fix: the fit runs to 1.6 times the peak time only, and the shaper is driven with a 100 ns
+edge, close to the CSA's own rise, instead of 2 ns. The model's peak error at tt is 1.02%
+(high gain) and 1.18% (low gain), and its peaking time is within 0.6% of the
+transistors' (`make sweep` at 9d7e510, the model bench at tt).
+
+## Uneven time grid in the model fits
+
+scipy's lsim assumes an evenly spaced time grid, and ngspice's records are not even. The
+first fits solved on the record's own time points and returned a time constant of 23 ns
+for the shaper. The responses are now solved on an even grid and interpolated onto the
+record.
