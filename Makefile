@@ -41,3 +41,9 @@ crossings:
 	mkdir -p build
 	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# ENC against Cd, its breakdown by block and ENC with leakage, outside CI; tables and plot in doc/
+ENC_SWEEP_JOBS ?= 2
+.PHONY: enc-sweep
+enc-sweep: deps
+	$(PYTHON) tools/enc_sweep.py -j $(ENC_SWEEP_JOBS)

@@ -138,3 +138,62 @@ def _measure(record):
         return measure_pulse(wave["time"], wave["v(out)"], ARRIVAL)
     except WaveformError as error:
         raise SimulationError(str(error)) from None
+
+
+@dataclass(frozen=True)
+class NoiseSources:
+    """One .noise run: total and per-source print of noise2, and the transfer from in to out."""
+
+    total: float
+    text: str
+    csa_level: float
+    frequency: object
+    transfer: object
+
+
+def noise_sources(setup, gain, code, leak=0.0):
+    """Output noise on out by noise source, with the CSA output level, at the operating point with `leak`.
+
+    total is in V rms, csa_level in V and transfer in V/A (out over a current into in) at each frequency.
+    """
+    params = _base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "leak": f"{leak:.6g}"}
+    name = f"noise_sources_{gain}_code{code}_leak{leak:.3g}"
+    control = [
+        "op",
+        f"print v(xdut.csa_out) > {name}_op.txt",
+        # the last argument makes ngspice keep every device's integrated noise in noise2
+        "noise v(out) inoise dec 20 10 1g 1",
+        "setplot noise1",
+        f"wrdata {name}_spectrum.txt onoise_spectrum inoise_spectrum",
+        "setplot noise2",
+        f"print all > {name}.txt",
+    ]
+    title = f"{gain} output noise by source at code {code}, {leak:.3g} A leakage"
+    record = _run(setup, name, _deck(setup, title, params, control), f"{name}.txt")
+    text = record.read_text(errors="replace")
+    levels = setup.folder / f"{name}_op.txt"
+    total = re.search(r"(?m)^\s*onoise_total\s*=\s*(\S+)\s*$", text)
+    level = re.search(r"(?m)^\s*v\(xdut\.csa_out\)\s*=\s*(\S+)", levels.read_text() if levels.is_file() else "")
+    if total is None or level is None:
+        raise SimulationError(f"{name}: no noise total in {record.name} or no CSA level in {levels.name}")
+    try:
+        spectrum = read_wrdata(setup.folder / f"{name}_spectrum.txt")
+        frequency = spectrum["frequency"]
+        transfer = spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"]
+        return NoiseSources(float(total.group(1)), text, float(level.group(1)), frequency, transfer)
+    except (KeyError, ValueError, ZeroDivisionError, WaveformError) as error:
+        raise SimulationError(f"{name}: unreadable noise figures ({error})") from None
+
+def exact_pulse_with_leakage(setup, gain, code, leak, charge=ENC_CHARGE):
+    """exact_pulse from the operating point with `leak` of detector leakage."""
+    params = _base_params(setup, gain, code) | {
+        "vinj_level": 0,
+        "strobe_at": "10",
+        "exact_charge": f"{charge:.6g}",
+        "leak": f"{leak:.6g}",
+    }
+    name = f"exact_{gain}_code{code}_leak{leak:.3g}"
+    control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
+    title = f"{gain} exact pulse at code {code}, {leak:.3g} A leakage"
+    record = _run(setup, name, _deck(setup, title, params, control), f"{name}.txt")
+    return _measure(record)
