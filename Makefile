@@ -3,9 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 CROSSING_JOBS ?= 2
 SWEEP_JOBS ?= 2
+ENC_SWEEP_JOBS ?= 2
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,3 +56,7 @@ sweep: deps model
 	signoff sim -j $(SWEEP_JOBS) $(CONFIG) model --corner $(CORNERS) --out build/sweep > build/sweep.log 2>&1; \
 		status=$$?; cat build/sweep.log; exit $$status
 	$(PYTHON) tools/model_sweep.py build/sweep doc
+
+# ENC against Cd, its breakdown by block and ENC with leakage, outside CI; tables and plot in doc/
+enc-sweep: deps
+	$(PYTHON) tools/enc_sweep.py -j $(ENC_SWEEP_JOBS)
