@@ -41,3 +41,15 @@ crossings:
 	mkdir -p build
 	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# datasheet runs on the schematic, outside CI: charge gain, full-scale pulses, power by block, rates; results in doc/
+.PHONY: characterise
+CHARACTERISE_JOBS ?= 2
+characterise:
+	mkdir -p build/characterise
+	signoff sim -j $(CHARACTERISE_JOBS) datasheet/characterise.toml gain --out build/characterise/gain
+	signoff sim datasheet/characterise.toml power_blocks --corner tt,ff_hot --out build/characterise/power
+	signoff sim $(CONFIG) power --corner tt,ff_hot --out build/characterise/power_reference
+	signoff sim -j $(CHARACTERISE_JOBS) datasheet/characterise.toml hit_rate_hg hit_rate_lg pulse_rate_hg pulse_rate_lg \
+		--corner tt --out build/characterise/rates
+	$(PYTHON) datasheet/tables.py build/characterise build/characterise/power_reference
