@@ -4,9 +4,10 @@ CONFIG := signoff/channel.toml
 CROSSING_JOBS ?= 2
 SWEEP_JOBS ?= 2
 ENC_SWEEP_JOBS ?= 2
+CHARACTERISE_JOBS ?= 2
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -60,3 +61,13 @@ sweep: deps model
 # ENC against Cd, its breakdown by block and ENC with leakage, outside CI; tables and plot in doc/
 enc-sweep: deps
 	$(PYTHON) tools/enc_sweep.py -j $(ENC_SWEEP_JOBS)
+
+# datasheet runs on the schematic, outside CI: charge gain, full-scale pulses, power by block, rates; results in doc/
+characterise: deps
+	mkdir -p build/characterise
+	signoff sim -j $(CHARACTERISE_JOBS) datasheet/characterise.toml gain --out build/characterise/gain
+	signoff sim datasheet/characterise.toml power_blocks --corner tt,ff_hot --out build/characterise/power
+	signoff sim $(CONFIG) power --corner tt,ff_hot --out build/characterise/power_reference
+	signoff sim -j $(CHARACTERISE_JOBS) datasheet/characterise.toml hit_rate_hg hit_rate_lg pulse_rate_hg pulse_rate_lg \
+		--corner tt --out build/characterise/rates
+	$(PYTHON) datasheet/tables.py build/characterise build/characterise/power_reference
