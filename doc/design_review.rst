@@ -203,13 +203,17 @@ of that reading.
        a 1 us CR-RC.
      - No circuit change. The enc row runs at zero leakage. The datasheet gives ENC at
        0 and 10 nA from ``.noise`` and adds the detector's shot noise analytically.
-     - Not covered yet (datasheet, on the pending list).
+     - The Noise section of doc/datasheet.md, from ``make enc-sweep``: ENC at 0 and
+       10 nA at every corner, with the detector's shot noise added. The mirror adds
+       about 556 e at 10 nA, more than the 340 e expected, which is listed
+       (held_mirror_noise).
    * - N6
      - minor
      - The trim range had little room at its slow end: ss_hot picked code 0 at 4 pF,
        and slow passives with fast transistors could leave code 0 too slow.
      - Crossing runs with passives against transistors, including the trim bench.
-     - doc/crossings.md (``make crossings``) and the ``tp_hg`` and ``tp_lg`` rows.
+     - doc/crossings.md (``make crossings``), the ``tp_hg`` and ``tp_lg`` rows, and
+       the trim's range over Cd and corners in doc/datasheet.md (``make enc-sweep``).
    * - N7
      - minor
      - The CSA could not be drawn as written. The kit's Magic generator draws
