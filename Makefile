@@ -41,3 +41,17 @@ crossings:
 	mkdir -p build
 	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# supply-step and supply-noise figures for the datasheet at three corners, outside CI; tables and plot in doc/
+SUPPLY_JOBS ?= 2
+SUPPLY_CORNERS ?= tt,ss_cold,ff_hot
+.PHONY: supply-step
+supply-step: deps
+	mkdir -p build
+	signoff sim -j $(SUPPLY_JOBS) datasheet/supply.toml supply_step --corner $(SUPPLY_CORNERS) --at hg=0,1 \
+		--at cd=4e-12,20e-12 --at leak=1e-8 --out build/supply/step > build/supply_step.log 2>&1; \
+		status=$$?; cat build/supply_step.log; exit $$status
+	signoff sim -j $(SUPPLY_JOBS) datasheet/supply.toml supply_ac --corner $(SUPPLY_CORNERS) --at hg=0,1 \
+		--at cd=4e-12,20e-12 --at leak=0,1e-8 --out build/supply/ac > build/supply_ac.log 2>&1; \
+		status=$$?; cat build/supply_ac.log; exit $$status
+	$(PYTHON) tools/supply_tables.py build/supply/step build/supply/ac
