@@ -5,9 +5,11 @@ CROSSING_JOBS ?= 2
 SWEEP_JOBS ?= 2
 ENC_SWEEP_JOBS ?= 2
 CHARACTERISE_JOBS ?= 2
+SUPPLY_JOBS ?= 2
+SUPPLY_CORNERS ?= tt,ss_cold,ff_hot
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise supply-step
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -71,3 +73,14 @@ characterise: deps
 	signoff sim -j $(CHARACTERISE_JOBS) datasheet/characterise.toml hit_rate_hg hit_rate_lg pulse_rate_hg pulse_rate_lg \
 		--corner tt --out build/characterise/rates
 	$(PYTHON) datasheet/tables.py build/characterise build/characterise/power_reference
+
+# supply-step and supply-noise figures for the datasheet at three corners, outside CI; tables and plot in doc/
+supply-step: deps
+	mkdir -p build
+	signoff sim -j $(SUPPLY_JOBS) datasheet/supply.toml supply_step --corner $(SUPPLY_CORNERS) --at hg=0,1 \
+		--at cd=4e-12,20e-12 --at leak=1e-8 --out build/supply/step > build/supply_step.log 2>&1; \
+		status=$$?; cat build/supply_step.log; exit $$status
+	signoff sim -j $(SUPPLY_JOBS) datasheet/supply.toml supply_ac --corner $(SUPPLY_CORNERS) --at hg=0,1 \
+		--at cd=4e-12,20e-12 --at leak=0,1e-8 --out build/supply/ac > build/supply_ac.log 2>&1; \
+		status=$$?; cat build/supply_ac.log; exit $$status
+	$(PYTHON) tools/supply_tables.py build/supply/step build/supply/ac
