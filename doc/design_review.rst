@@ -195,8 +195,10 @@ of that reading.
        20 pF).
      - No circuit change. The datasheet gives the equivalent charge of a supply step
        and of supply noise at 4 and 20 pF.
-     - Not covered yet. The supply-step bench and the datasheet come with the model
-       and are on the pending list.
+     - The Supply section of doc/datasheet.md, from ``make supply-step``
+       (benches/supply_step.sp and benches/supply_ac.sp): 4.4 fC per mV at 4 pF and
+       20.6 fC per mV at 20 pF, and the supply noise that doubles the ENC. An overload
+       step at 20 pF leaves a late bump, which is listed (supply_step_overload).
    * - N5
      - minor
      - At 10 nA the held mirror adds shot noise equal to the detector's, about 340 e at

@@ -176,7 +176,57 @@ row is at zero leakage and is met at every corner.
 
 ## Supply
 
-SUPPLY
+The CSA input sits one input-device Vsg below vdd while the detector capacitance returns to
+ground, so the supply moves charge through Cd onto Cf. An `.ac` run with the supply as the
+source, referred to the input through the channel's own charge transfer, gives the
+equivalent input charge per mV of supply (`make supply-step`, schematic,
+doc/supply_charge.csv). It is flat from about 300 Hz to 10 MHz, and a rising supply reads
+as charge of the opposite sign to a hit.
+
+| Corner | High gain, 4 pF (fC/mV) | High gain, 20 pF | Low gain, 4 pF | Low gain, 20 pF |
+|---|---|---|---|---|
+| tt | 4.39 | 20.6 | 4.80 | 21.0 |
+| ss_cold | 4.43 | 20.7 | 4.89 | 21.1 |
+| ff_hot | 4.36 | 20.6 | | |
+
+White supply noise doubles the ENC when its own part is the square root of 3 times the
+`.noise` ENC. At high gain, code 6 and no leakage, that is:
+
+| Corner | Cd | ENC (e) | Supply density that doubles it (nV/sqrt(Hz)) | The same as rms in the shaping band (uV) |
+|---|---|---|---|---|
+| tt | 4 pF | 194 | 13.0 | 12.3 |
+| tt | 20 pF | 589 | 9.3 | 7.9 |
+| ss_cold | 4 pF | 161 | 11.4 | 10.1 |
+| ss_cold | 20 pF | 480 | 7.7 | 6.4 |
+| ff_hot | 4 pF | 249 | 15.7 | 15.9 |
+| ff_hot | 20 pF | 777 | 11.8 | 10.5 |
+
+The supply of the channel must therefore stay below about 10 nV/sqrt(Hz) (6 uV rms in the
+shaping band) for the ENC to grow by less than a factor of two at 20 pF. doc/supply_noise.csv
+also has low gain and 10 nA of leakage.
+
+![Equivalent input charge per mV of supply](supply_charge.png)
+
+The supply-step bench (benches/supply_step.sp, both gains, 10 nA of leakage, Cd of 4 and
+20 pF, tt, ss_cold and ff_hot) steps the channel's supply by 0.5 mV and by 10 mV with a
+10 ns edge, and puts a 10 fC probe 540 us after the 10 mV step (doc/supply_step.csv).
+
+- The 0.5 mV steps give 4.15 to 4.37 fC per mV at high gain and 4.71 to 4.91 at low gain
+  (4 pF), as the `.ac` run does.
+- At low gain and 4 pF a 10 mV step is 44 to 49 fC and stays inside full scale. Afterwards
+  out stays within 2.7 mV of its baseline, the CSA stays in its band, and the probe keeps
+  its peak within 0.05%.
+- At high gain and 4 pF a 10 mV step is more than full scale. A falling supply reads as
+  43 to 45 fC. After its pulse, out dips by 10.8 mV (tt) and 17.7 mV (ff_hot), opposite in
+  sign to a hit, and the probe is within 2.3% of its peak.
+- At 20 pF a 10 mV step is 200 fC, five times the high-gain full scale, and rails the
+  CSA. It returns into its band after 0.9 to 5 ms (6.3 ms at ss_cold in a 30 ms record).
+  During the return, out shows a bump of hit polarity of 9.8 mV at 1.4 ms (tt and
+  ss_cold) and 6.6 mV (ff_hot), about 0.5 fC or five times the output noise at 20 pF.
+
+So a supply step of up to full-scale charge triggers nothing beyond its own charge, but an
+overload of a few times full scale at 20 pF can leave a small late bump that a low
+threshold would count (signoff/pending, supply_step_overload).
 
 ## Rates
 
