@@ -119,6 +119,7 @@ failing item is on the pending list (signoff/pending), which CI prints.
 | `make model` | Compiles model/channel.va with OpenVAF into build/model/channel.osdi |
 | `make sweep` | Fits the model at every corner (the model bench) and runs its linearity sweep and trim-code table; results in doc/model_sweep.md and doc/model_*.csv |
 | `make enc-sweep` | ENC against Cd with its breakdown, and ENC at 0 and 10 nA at every corner (datasheet/noise.toml); results in doc/enc_*.csv |
+| `make supply-step` | The supply-step bench and the supply's charge and noise against frequency (datasheet/supply.toml); results in doc/supply_*.csv |
 | `make characterise` | Charge gain per corner, full-scale pulses, power by block, hit and test-pulse rates (datasheet/characterise.toml); results in doc/ |
 | `make layout` | Runs layout/csa.tcl in Magic and writes build/layout/csa.gds |
 | `make plot` | Draws doc/csa_layout.png from that GDS |
