@@ -2,7 +2,6 @@
 """Channel model against transistors: block runs set the parameters, one exact charge compares them."""
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ from shaping.channel_run import (  # noqa: E402
     TEST_CHARGE,
     Setup,
     SimulationError,
+    environment,
     exact_pulse,
 )
 from shaping.model_fit import fit_csa, fit_noise, fit_shaper  # noqa: E402
@@ -35,13 +35,6 @@ FULL_SCALE_CHARGE = {"hg": 40e-15, "lg": 208e-15}
 REFERENCE_CURRENT = 10e-6
 BIT_CODES = (1, 2, 4, 8)
 UNIT_NOISE = {"series_white": 1e-18, "series_flicker": 1e-12, "parallel_white": 1e-28}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def before(wave, vector):
@@ -172,13 +165,8 @@ def compare(setup, params, figures):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        setup = Setup(
-            header=Path(environment("SIGNOFF_HEADER")),
-            netlist=Path(environment("SIGNOFF_NETLIST")),
-            folder=folder,
-            cd=float(os.environ.get("SIGNOFF_CD") or 4e-12),
-        )
+        setup = Setup.from_environment()
+        folder = setup.folder
         params, figures = {}, {}
         level = csa_parameters(setup, params, figures)
         shaper_parameters(setup, params, figures, level)

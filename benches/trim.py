@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Production trim of the channel at one corner and sample, and ENC at the picked code."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -22,22 +21,10 @@ from shaping.channel_run import (  # noqa: E402
 TABLE = Path(__file__).resolve().parents[1] / "data" / "tp_table.csv"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        setup = Setup(
-            header=Path(environment("SIGNOFF_HEADER")),
-            netlist=Path(environment("SIGNOFF_NETLIST")),
-            folder=folder,
-            cd=float(os.environ.get("SIGNOFF_CD") or 4e-12),
-        )
+        setup = Setup.from_environment()
+        folder = setup.folder
         figures = {}
         for gain in ("hg", "lg"):
             table = TrimTable.load(TABLE, gain)

@@ -2,7 +2,6 @@
 """Datasheet runs on the channel at one corner: charge gain, full-scale pulses, hit and test-pulse rates."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -32,20 +31,8 @@ ARRIVAL = 1.0e-6
 CSA_DELAY = 0.3e-6
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def setup():
-    return Setup(
-        header=Path(environment("SIGNOFF_HEADER")),
-        netlist=Path(environment("SIGNOFF_NETLIST")),
-        folder=Path(environment("SIGNOFF_DIR")),
-        cd=float(os.environ.get("SIGNOFF_CD") or 4e-12),
-    )
+    return Setup.from_environment()
 
 
 def deck(setup, title, gain, code, sources, control, vinj_level=0.0):

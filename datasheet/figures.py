@@ -3,21 +3,10 @@
 import numpy as np
 
 from shaping import WaveformError, measure_pulse
+from shaping.waveform import checked_record
 
 # each pulse of a train is measured from this long before its arrival
 GUARD = 0.2e-6
-
-
-def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 3:
-        raise WaveformError("time and value must be one-dimensional, of equal length and at least three samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not rise")
-    return time, value
 
 
 def csa_step(time, csa, arrival, delay=0.3e-6, window=None):
@@ -25,7 +14,7 @@ def csa_step(time, csa, arrival, delay=0.3e-6, window=None):
 
     The level before is the mean of the whole record up to the charge, or of its last `window`.
     """
-    time, csa = _checked(time, csa)
+    time, csa = checked_record(time, csa, least=3)
     before = time < arrival
     if window is not None:
         before &= time >= arrival - window
@@ -43,7 +32,7 @@ def train_peaks(time, out, arrivals):
     Each pulse is measured between its own arrival and the next one, so the last
     pulse needs a record that runs on past its peak.
     """
-    time, out = _checked(time, out)
+    time, out = checked_record(time, out, least=3)
     arrivals = np.asarray(arrivals, dtype=float)
     if arrivals.size < 1 or np.any(np.diff(arrivals) <= 0):
         raise WaveformError("arrivals must rise")
@@ -97,7 +86,7 @@ def tail_time(time, out, arrival, share=0.01, level_limit=10e-3):
 
     A second pulse that arrives later than this sits on less than that much of the first one's tail.
     """
-    time, out = _checked(time, out)
+    time, out = checked_record(time, out, least=3)
     pulse = measure_pulse(time, out, arrival)
     bound = min(share * pulse.peak, level_limit)
     late = time > pulse.peak_time

@@ -5,7 +5,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +19,7 @@ from shaping.channel_run import (  # noqa: E402
     ENC_CHARGE,
     Setup,
     SimulationError,
+    environment,
     exact_pulse,
     exact_pulse_with_leakage,
     injected_pulse,
@@ -75,21 +75,9 @@ class SweepError(RuntimeError):
 # point: one corner, Cd, gain and leakage, run by signoff
 
 
-def environment(name, default=None):
-    value = os.environ.get(name) or default
-    if value is None:
-        raise SimulationError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def point():
-    folder = Path(environment("SIGNOFF_DIR"))
-    setup = Setup(
-        header=Path(environment("SIGNOFF_HEADER")),
-        netlist=Path(environment("SIGNOFF_NETLIST")),
-        folder=folder,
-        cd=float(environment("SIGNOFF_CD", "4e-12")),
-    )
+    setup = Setup.from_environment()
+    folder = setup.folder
     gain = "hg" if float(environment("SIGNOFF_HG", "1")) > 0.5 else "lg"
     leak = float(environment("SIGNOFF_LEAK", "0"))
     vdd = float(environment("SIGNOFF_VDD"))

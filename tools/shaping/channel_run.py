@@ -1,5 +1,6 @@
 """Whole-channel decks for the production trim, its table and the ENC figure."""
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -30,6 +31,14 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable record."""
 
 
+def environment(name, default=None):
+    """A setting that signoff passes to a command bench."""
+    value = os.environ.get(name) or default
+    if value is None:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
 @dataclass(frozen=True)
 class Setup:
     """Where the decks come from and where they run."""
@@ -38,6 +47,16 @@ class Setup:
     netlist: Path | None
     folder: Path
     cd: float = 4e-12
+
+    @classmethod
+    def from_environment(cls):
+        """The decks, run folder and Cd of a command bench run by signoff."""
+        return cls(
+            header=Path(environment("SIGNOFF_HEADER")),
+            netlist=Path(environment("SIGNOFF_NETLIST")),
+            folder=Path(environment("SIGNOFF_DIR")),
+            cd=float(environment("SIGNOFF_CD", "4e-12")),
+        )
 
 
 def _deck(setup, title, params, control):

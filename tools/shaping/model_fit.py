@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import least_squares, nnls
 from scipy.signal import lti, lsim
 
-from .waveform import WaveformError
+from .waveform import WaveformError, checked_record
 
 FEMTO = 1e15
 
@@ -70,14 +70,7 @@ def crrc_step(time, gain, tau, lag, step, edge=0.0):
 
 
 def _checked(time, value, arrival, span):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise WaveformError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not rise")
+    time, value = checked_record(time, value)
     before = time < arrival
     inside = (time >= arrival) & (time <= arrival + span)
     if np.count_nonzero(before) < 2:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .waveform import WaveformError
+from .waveform import WaveformError, checked_record
 
 # A record counts as truncated unless it falls this far below its peak afterwards
 MIN_FALL = 0.02
@@ -25,14 +25,7 @@ def measure_pulse(time, value, arrival, min_peak=1e-3):
     The baseline is the mean before the arrival, the peak is taken above it,
     and the peaking time runs from the arrival to the peak.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise WaveformError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not rise")
+    time, value = checked_record(time, value)
 
     before = time < arrival
     if np.count_nonzero(before) < 2:

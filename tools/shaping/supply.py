@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import WaveformError
+from .waveform import WaveformError, checked_record
 
 # The step's own pulse counts as over this long after its extreme, as in the repeat bench
 PULSE_SPAN = 20e-6
@@ -24,18 +24,6 @@ class StepFigures:
     shift: float
 
 
-def _check_record(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise WaveformError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise WaveformError("non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not rise")
-    return time, value
-
-
 def step_response(time, value, step_at, until):
     """Out around a supply step at `step_at`, up to `until` (the next event or the record's end).
 
@@ -44,7 +32,7 @@ def step_response(time, value, step_at, until):
     largest one from PULSE_SPAN after the extreme until `until`, signed, and the shift is
     the mean over the last BASELINE_SPAN before `until`, less the baseline.
     """
-    time, value = _check_record(time, value)
+    time, value = checked_record(time, value)
     if until <= step_at + PULSE_SPAN + BASELINE_SPAN:
         raise WaveformError("the window after the step is too short to see its pulse pass")
     if time[-1] + 1.5 * (time[-1] - time[-2]) < until:
@@ -87,7 +75,7 @@ def band_return(time, value, low, high, start):
 
     Returns None when the record ends outside the band.
     """
-    time, value = _check_record(time, value)
+    time, value = checked_record(time, value)
     if low >= high:
         raise WaveformError("the band is empty")
     after = time >= start

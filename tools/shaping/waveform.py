@@ -9,6 +9,21 @@ class WaveformError(ValueError):
     """A waveform or figure set that cannot be measured."""
 
 
+def checked_record(time, value, least=1):
+    """Time and value as float arrays of one record, or a WaveformError."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise WaveformError("time and value must be one-dimensional and of equal length")
+    if time.size < least:
+        raise WaveformError(f"fewer than {least} samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not rise")
+    return time, value
+
+
 def read_wrdata(path):
     """Return {vector name: array} from an ngspice wrdata file.
 
