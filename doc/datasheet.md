@@ -291,7 +291,7 @@ unit source each. The bench then runs the model and the transistors on the same 
 full-scale charge at Cd = 4 pF and prints peak_error_pct, the worse of the two gains, for
 the model row. It writes the fitted instance into model_params.json in its run folder.
 
-At every corner (`make sweep` at 9d7e510, model bench):
+At every corner (`make sweep` at d5d57f0, model bench):
 
 | Corner | Peak error hg | Peak error lg | tp hg, transistors / model (us) | tp lg, transistors / model (us) | Output noise, transistors / model (uV) |
 |---|---|---|---|---|---|
@@ -309,7 +309,7 @@ over a 6 us record only, so its value (0.5 to 10 ms) is loose and the model says
 about the recovery between hits.
 
 The planted fault tests/faults/short_low_gain_bank.patch builds the low-gain bank from
-three units instead of four. On a patched copy at tt the model bench's csa_gain_lg_mv_fc
+three units instead of four. On a patched copy of cd67338 at tt the model bench's csa_gain_lg_mv_fc
 moved from 2.075 to 2.594, and the function_typical row failed at 1.068 V (low gain).
 
 ## Layout

@@ -379,7 +379,7 @@ placed the peak wrong.
 Fix: the fit runs to 1.6 times the peak time only, and the shaper is driven with a 100 ns
 edge, close to the CSA's own rise, instead of 2 ns. The model's peak error at tt is 1.02%
 (high gain) and 1.18% (low gain), and its peaking time is within 0.6% of the
-transistors' (`make sweep` at 9d7e510, the model bench at tt).
+transistors' (`make sweep` at d5d57f0, the model bench at tt).
 
 ## Uneven time grid in the model fits
 
