@@ -13,6 +13,7 @@ from shaping import WaveformError, measure_pulse  # noqa: E402
 from shaping.channel_run import (  # noqa: E402
     ARRIVAL,
     DEFAULT_CODE,
+    FULL_SCALE_CHARGE,
     TEST_CHARGE,
     Setup,
     SimulationError,
@@ -31,7 +32,6 @@ from shaping.model_runs import (  # noqa: E402
     shaper_block,
 )
 
-FULL_SCALE_CHARGE = {"hg": 40e-15, "lg": 208e-15}
 REFERENCE_CURRENT = 10e-6
 BIT_CODES = (1, 2, 4, 8)
 UNIT_NOISE = {"series_white": 1e-18, "series_flicker": 1e-12, "parallel_white": 1e-28}
@@ -47,7 +47,7 @@ def csa_parameters(setup, params, figures):
         fits = {}
         for charge in (TEST_CHARGE[gain], FULL_SCALE_CHARGE[gain]):
             wave = csa_block(setup, gain, DEFAULT_CODE, charge)
-            fits[charge] = fit_csa(wave["time"], wave["v(csa_out)"], ARRIVAL, charge)
+            fits[charge] = fit_csa(wave["time"], wave["v(xdut.csa_out)"], ARRIVAL, charge)
         small, large = TEST_CHARGE[gain], FULL_SCALE_CHARGE[gain]
         fit = fits[large]
 
@@ -70,7 +70,7 @@ def csa_parameters(setup, params, figures):
             supply = float(environment("SIGNOFF_VDD"))
             params["input_vsg"] = supply - before(wave, "v(in)")
             params["supply_current"] = -before(wave, "i(vsupply)") - REFERENCE_CURRENT
-            level = before(wave, "v(csa_out)")
+            level = before(wave, "v(xdut.csa_out)")
     figures["input_vsg_v"] = params["input_vsg"]
     figures["supply_current_ua"] = params["supply_current"] * 1e6
     return level

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from shaping import TrimTable, WaveformError, pick_code  # noqa: E402
+from shaping import WaveformError  # noqa: E402
 from shaping.channel_run import (  # noqa: E402
     DEFAULT_CODE,
     ELECTRON,
@@ -16,9 +16,8 @@ from shaping.channel_run import (  # noqa: E402
     exact_pulse,
     injected_pulse,
     output_noise,
+    picked_code,
 )
-
-TABLE = Path(__file__).resolve().parents[1] / "data" / "tp_table.csv"
 
 
 def main():
@@ -27,9 +26,7 @@ def main():
         folder = setup.folder
         figures = {}
         for gain in ("hg", "lg"):
-            table = TrimTable.load(TABLE, gain)
-            untrimmed = injected_pulse(setup, gain, DEFAULT_CODE)
-            code = pick_code(untrimmed.peaking_time, DEFAULT_CODE, table)
+            code, untrimmed = picked_code(setup, gain)
             trimmed = untrimmed if code == DEFAULT_CODE else injected_pulse(setup, gain, code)
             figures[f"code_{gain}"] = code
             figures[f"tp_{gain}_us"] = trimmed.peaking_time * 1e6

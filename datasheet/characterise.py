@@ -12,22 +12,21 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "datasheet"))
 
 from figures import csa_step, highest_passing, tail_time, train_peaks, within  # noqa: E402
-from shaping import TrimTable, WaveformError, measure_pulse, pick_code, read_wrdata  # noqa: E402
+from shaping import WaveformError, measure_pulse, read_wrdata  # noqa: E402
 from shaping.channel_run import (  # noqa: E402
+    ARRIVAL,
     CHANNEL,
     DEFAULT_CODE,
     FIXTURE,
+    FULL_SCALE_CHARGE,
     NOMINAL_CINJ,
     TEST_CHARGE,
     Setup,
     SimulationError,
+    picked_code,
     run_deck,
-    injected_pulse,
 )
 
-TABLE = ROOT / "data" / "tp_table.csv"
-FULL_SCALE = {"hg": 40e-15, "lg": 208e-15}
-ARRIVAL = 1.0e-6
 CSA_DELAY = 0.3e-6
 
 
@@ -88,9 +87,7 @@ def strobe_source(edges):
 
 
 def trimmed_code(setup, gain):
-    table = TrimTable.load(TABLE, gain)
-    untrimmed = injected_pulse(setup, gain, DEFAULT_CODE)
-    return pick_code(untrimmed.peaking_time, DEFAULT_CODE, table)
+    return picked_code(setup, gain)[0]
 
 
 # Charge gain and full-scale pulses
@@ -112,7 +109,7 @@ def gain(args):
             print(f"csa_mv_fc_{gain_name}_{label} = {step / (charge * 1e15) * 1e3:.5f}")
             print(f"tp_us_{gain_name}_{label} = {pulse.peaking_time * 1e6:.5f}")
 
-        full = FULL_SCALE[gain_name]
+        full = FULL_SCALE_CHARGE[gain_name]
         wave = simulate(folder, f"full_{gain_name}", f"{gain_name} exact full scale at code {code}",
                         gain_name, code, exact_source(full, [ARRIVAL]), ARRIVAL + 5.2e-6)
         pulse = measure_pulse(wave["time"], wave["v(out)"], ARRIVAL)
@@ -132,7 +129,7 @@ def hit_rate(args):
     folder = setup()
     for gain_name in args.gains:
         code = trimmed_code(folder, gain_name)
-        full = FULL_SCALE[gain_name]
+        full = FULL_SCALE_CHARGE[gain_name]
         print(f"code_{gain_name} = {code}")
 
         wave = simulate(folder, f"tail_{gain_name}", f"{gain_name} single full-scale pulse with its tail",
@@ -184,7 +181,7 @@ def pulse_rate(args):
     folder = setup()
     for gain_name in args.gains:
         code = trimmed_code(folder, gain_name)
-        vinj = FULL_SCALE[gain_name] / NOMINAL_CINJ
+        vinj = FULL_SCALE_CHARGE[gain_name] / NOMINAL_CINJ
         print(f"code_{gain_name} = {code}")
         for high in STROBE_HIGH:
             found = None

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from shaping import TrimTable, WaveformError, pick_code  # noqa: E402
+from shaping import WaveformError  # noqa: E402
 from shaping.channel_run import (  # noqa: E402
     DEFAULT_CODE,
     ELECTRON,
@@ -24,6 +24,7 @@ from shaping.channel_run import (  # noqa: E402
     exact_pulse_with_leakage,
     injected_pulse,
     noise_sources,
+    picked_code,
 )
 from shaping.noise import (  # noqa: E402
     GROUPS,
@@ -36,7 +37,6 @@ from shaping.noise import (  # noqa: E402
 )
 
 CONFIG = "datasheet/noise.toml"
-TABLE = ROOT / "data" / "tp_table.csv"
 RESULT = "enc_point.json"
 TARGET = "make enc-sweep"
 
@@ -83,9 +83,7 @@ def point():
     vdd = float(environment("SIGNOFF_VDD"))
 
     # production trim at zero leakage, as benches/trim.py does it
-    table = TrimTable.load(TABLE, gain)
-    untrimmed = injected_pulse(setup, gain, DEFAULT_CODE)
-    code = pick_code(untrimmed.peaking_time, DEFAULT_CODE, table)
+    code, untrimmed = picked_code(setup, gain)
     trimmed = untrimmed if code == DEFAULT_CODE else injected_pulse(setup, gain, code)
 
     noise = noise_sources(setup, gain, code, leak)

@@ -19,7 +19,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from shaping import TrimTable, WaveformError, inl_percent, measure_pulse, pick_code  # noqa: E402
-from shaping.channel_run import ARRIVAL, DEFAULT_CODE, ROOT, TEST_CHARGE, Setup, SimulationError  # noqa: E402
+from shaping.channel_run import (  # noqa: E402
+    ARRIVAL,
+    DEFAULT_CODE,
+    FULL_SCALE_CHARGE,
+    ROOT,
+    TEST_CHARGE,
+    Setup,
+    SimulationError,
+)
 from shaping.model_runs import model_pulse  # noqa: E402
 from shaping.trim import CODES, TARGET_TP  # noqa: E402
 
@@ -28,7 +36,7 @@ TABLE = ROOT / "data" / "tp_table.csv"
 FULL_SCALE = 0.8
 INL_LIMIT = 1.0
 POINTS = 41
-RANGE = {"hg": (4e-15, 40e-15), "lg": (4e-15, 208e-15)}
+RANGE = {gain: (4e-15, FULL_SCALE_CHARGE[gain]) for gain in ("hg", "lg")}
 
 
 def corners():

@@ -7,17 +7,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .pulse import measure_pulse
+from .trim import TrimTable, pick_code
 from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "spice" / "channel.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
+TRIM_TABLE = ROOT / "data" / "tp_table.csv"
 
 ELECTRON = 1.602176634e-19
 NOMINAL_CINJ = 150e-15
 ARRIVAL = 1.0e-6
 DEFAULT_CODE = 6
 TEST_CHARGE = {"hg": 20e-15, "lg": 100e-15}
+FULL_SCALE_CHARGE = {"hg": 40e-15, "lg": 208e-15}
 ENC_CHARGE = 10e-15
 
 # ngspice prints these when a run is worthless even though it exits 0
@@ -59,7 +62,7 @@ class Setup:
         )
 
 
-def _deck(setup, title, params, control):
+def channel_deck(setup, title, params, control):
     """Every deck has the same elements, so a mismatch seed draws the same sample in each."""
     lines = [f"* {title}", f'.include "{setup.header}"']
     if setup.netlist is not None:
@@ -107,39 +110,45 @@ def run_deck(setup, name, text, record):
     return out
 
 
-def _base_params(setup, gain, code):
+def base_params(setup, gain, code):
     return {"hg": 1 if gain == "hg" else 0, "code": code, "cd": f"{setup.cd:.6g}", "leak": 0}
 
 
 def injected_pulse(setup, gain, code, charge=None):
     """Peak and peaking time of one pulse through the on-chip injection."""
     charge = TEST_CHARGE[gain] if charge is None else charge
-    params = _base_params(setup, gain, code) | {"vinj_level": f"{charge / NOMINAL_CINJ:.6g}"}
+    params = base_params(setup, gain, code) | {"vinj_level": f"{charge / NOMINAL_CINJ:.6g}"}
     name = f"pulse_{gain}_code{code}"
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
-    record = run_deck(setup, name, _deck(setup, f"{gain} pulse at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, channel_deck(setup, f"{gain} pulse at code {code}", params, control), f"{name}.txt")
     return _measure(record)
+
+
+def picked_code(setup, gain):
+    """The production trim: the code picked from one injected pulse at the default code, and that pulse."""
+    untrimmed = injected_pulse(setup, gain, DEFAULT_CODE)
+    return pick_code(untrimmed.peaking_time, DEFAULT_CODE, TrimTable.load(TRIM_TABLE, gain)), untrimmed
 
 
 def exact_pulse(setup, gain, code, charge=ENC_CHARGE):
     """Peak and peaking time of an exact 1 ns current pulse in the detector model."""
-    params = _base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "exact_charge": f"{charge:.6g}"}
+    params = base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "exact_charge": f"{charge:.6g}"}
     name = f"exact_{gain}_code{code}"
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
-    record = run_deck(setup, name, _deck(setup, f"{gain} exact pulse at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, channel_deck(setup, f"{gain} exact pulse at code {code}", params, control), f"{name}.txt")
     return _measure(record)
 
 
 def output_noise(setup, gain, code):
     """Integrated output noise on out, in V rms, from .noise between 10 Hz and 1 GHz."""
-    params = _base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10"}
+    params = base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10"}
     name = f"noise_{gain}_code{code}"
     control = [
         "noise v(out) inoise dec 20 10 1g",
         "setplot noise2",
         f"echo $&onoise_total > {name}.txt",
     ]
-    record = run_deck(setup, name, _deck(setup, f"{gain} output noise at code {code}", params, control), f"{name}.txt")
+    record = run_deck(setup, name, channel_deck(setup, f"{gain} output noise at code {code}", params, control), f"{name}.txt")
     try:
         value = float(record.read_text().split()[0])
     except (IndexError, ValueError):
@@ -175,7 +184,7 @@ def noise_sources(setup, gain, code, leak=0.0):
 
     total is in V rms, csa_level in V and transfer in V/A (out over a current into in) at each frequency.
     """
-    params = _base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "leak": f"{leak:.6g}"}
+    params = base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "leak": f"{leak:.6g}"}
     name = f"noise_sources_{gain}_code{code}_leak{leak:.3g}"
     control = [
         "op",
@@ -188,7 +197,7 @@ def noise_sources(setup, gain, code, leak=0.0):
         f"print all > {name}.txt",
     ]
     title = f"{gain} output noise by source at code {code}, {leak:.3g} A leakage"
-    record = run_deck(setup, name, _deck(setup, title, params, control), f"{name}.txt")
+    record = run_deck(setup, name, channel_deck(setup, title, params, control), f"{name}.txt")
     text = record.read_text(errors="replace")
     levels = setup.folder / f"{name}_op.txt"
     total = re.search(r"(?m)^\s*onoise_total\s*=\s*(\S+)\s*$", text)
@@ -205,7 +214,7 @@ def noise_sources(setup, gain, code, leak=0.0):
 
 def exact_pulse_with_leakage(setup, gain, code, leak, charge=ENC_CHARGE):
     """exact_pulse from the operating point with `leak` of detector leakage."""
-    params = _base_params(setup, gain, code) | {
+    params = base_params(setup, gain, code) | {
         "vinj_level": 0,
         "strobe_at": "10",
         "exact_charge": f"{charge:.6g}",
@@ -214,5 +223,5 @@ def exact_pulse_with_leakage(setup, gain, code, leak, charge=ENC_CHARGE):
     name = f"exact_{gain}_code{code}_leak{leak:.3g}"
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
     title = f"{gain} exact pulse at code {code}, {leak:.3g} A leakage"
-    record = run_deck(setup, name, _deck(setup, title, params, control), f"{name}.txt")
+    record = run_deck(setup, name, channel_deck(setup, title, params, control), f"{name}.txt")
     return _measure(record)

@@ -1,11 +1,10 @@
 """Block runs that set the channel model's parameters, and runs of the model itself."""
 
 import os
-from pathlib import Path
 
 import numpy as np
 
-from .channel_run import ARRIVAL, FIXTURE, ROOT, SimulationError, run_deck
+from .channel_run import ARRIVAL, FIXTURE, ROOT, SimulationError, base_params, channel_deck, run_deck
 from .waveform import WaveformError, read_wrdata
 
 OSDI = ROOT / "build" / "model" / "channel.osdi"
@@ -15,16 +14,7 @@ SHAPER_STEP = -0.4
 SHAPER_EDGE = 100e-9
 NOISE_SWEEP = "dec 20 10 1g"
 
-# the blocks as spice/channel.spice wires them
-CSA_BLOCKS = [
-    "xinject in strobe vinj vdd 0 inject",
-    "xcsa in csa_out csa_out hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot",
-    "+ out_shifted hold_ground vdd 0 csa",
-    "xcsa_bias csa_out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot",
-    "+ out_shifted hold_ground vdd 0 csa_bias",
-    "xbias ibias hg icsa ishaper ktail vref vdd 0 bias",
-    "xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd 0 shaper",
-]
+# the shaper and its bias as spice/channel.spice wires them
 SHAPER_BLOCKS = [
     "xbias ibias hg icsa ishaper ktail vref vdd 0 bias",
     "xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd 0 shaper",
@@ -37,10 +27,6 @@ SHAPER_BLOCKS = [
     "vdrive csa_out 0 pwl(0 {drive_level} {step_at} {drive_level} {step_at + drive_edge} {drive_level + drive_step})",
 ]
 PINS = "in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0"
-
-
-def _settings(gain, code, cd, leak=0):
-    return {"hg": 1 if gain == "hg" else 0, "code": code, "cd": f"{cd:.6g}", "leak": leak}
 
 
 def _deck(title, includes, elements, params, control):
@@ -72,22 +58,18 @@ def _record(path, vectors):
 def csa_block(setup, gain, code, charge):
     """CSA output, input level and supply current around an exact charge, the shaper as its load."""
     name = f"csa_block_{gain}"
-    elements = CSA_BLOCKS + [
-        "vstrobe strobe_level 0 dc 0",
-        f"iexact 0 in pulse(0 {{exact_charge / 1n}} {ARRIVAL:g} 0.1n 0.1n 0.9n 1)",
-    ]
-    params = _settings(gain, code, setup.cd) | {"exact_charge": f"{charge:.6g}"}
-    vectors = ["v(csa_out)", "v(in)", "i(vsupply)"]
+    params = base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10", "exact_charge": f"{charge:.6g}"}
+    vectors = ["v(xdut.csa_out)", "v(in)", "i(vsupply)"]
     control = [f"save {' '.join(vectors)}", f"tran 2n {ARRIVAL + STEP_RECORD:g} 0 5n",
                f"wrdata {name}.txt {' '.join(vectors)}"]
-    deck = _deck(f"CSA block, {gain}, exact {charge:g} C", _transistor_includes(setup), elements, params, control)
+    deck = channel_deck(setup, f"CSA output, {gain}, exact {charge:g} C", params, control)
     return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time"] + vectors)
 
 
 def shaper_block(setup, code, drive_level, step=SHAPER_STEP):
     """Shaper output after a step on its input, from a source at the CSA's output level."""
     name = f"shaper_block_code{code}" + ("" if step == SHAPER_STEP else f"_step{abs(step) * 1e3:.0f}mv")
-    params = _settings("hg", code, setup.cd) | {
+    params = base_params(setup, "hg", code) | {
         "drive_level": f"{drive_level:.6g}", "drive_step": f"{step:.6g}", "drive_edge": f"{SHAPER_EDGE:g}",
         "step_at": f"{ARRIVAL:g}"}
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
@@ -98,11 +80,10 @@ def shaper_block(setup, code, drive_level, step=SHAPER_STEP):
 def channel_noise(setup, gain, code):
     """Output noise density of the transistor channel, V^2/Hz against frequency."""
     name = f"channel_noise_{gain}"
-    elements = [f"xdut {PINS} channel", "vstrobe strobe_level 0 dc 0", "inoise 0 in dc 0 ac 1"]
-    includes = _transistor_includes(setup) + [ROOT / "spice" / "channel.spice"]
+    params = base_params(setup, gain, code) | {"vinj_level": 0, "strobe_at": "10"}
     control = [f"noise v(out) inoise {NOISE_SWEEP}", "setplot noise1",
                f"wrdata {name}.txt onoise_spectrum"]
-    deck = _deck(f"channel output noise, {gain}", includes, elements, _settings(gain, code, setup.cd), control)
+    deck = channel_deck(setup, f"channel output noise, {gain}", params, control)
     return _spectrum(run_deck(setup, name, deck, f"{name}.txt"))
 
 
@@ -132,7 +113,7 @@ def model_pulse(setup, params, gain, code, charge, vdd=None):
     name = f"model_pulse_{gain}"
     elements = ["vstrobe strobe_level 0 dc 0",
                 f"iexact 0 in pulse(0 {{exact_charge / 1n}} {ARRIVAL:g} 0.1n 0.1n 0.9n 1)"]
-    settings = _settings(gain, code, setup.cd) | {"exact_charge": f"{charge:.6g}"}
+    settings = base_params(setup, gain, code) | {"exact_charge": f"{charge:.6g}"}
     control = ["save v(out)", "tran 2n 5u 0 5n", f"wrdata {name}.txt v(out)"]
     deck = _model_deck(f"model pulse, {gain}", params, elements, settings, control, vdd)
     return _record(run_deck(setup, name, deck, f"{name}.txt"), ["time", "v(out)"])
@@ -143,7 +124,7 @@ def model_noise(setup, params, gain, code, tag="model"):
     name = f"{tag}_noise_{gain}"
     elements = ["vstrobe strobe_level 0 dc 0", "inoise 0 in dc 0 ac 1"]
     control = [f"noise v(out) inoise {NOISE_SWEEP}", "setplot noise1", f"wrdata {name}.txt onoise_spectrum"]
-    deck = _model_deck(f"model output noise, {gain}", params, elements, _settings(gain, code, setup.cd), control)
+    deck = _model_deck(f"model output noise, {gain}", params, elements, base_params(setup, gain, code), control)
     return _spectrum(run_deck(setup, name, deck, f"{name}.txt"))
 
 
@@ -155,7 +136,3 @@ def band_rms(frequency, density, low=10.0, high=1e9):
     if np.count_nonzero(inside) < 2:
         raise WaveformError("fewer than two noise points inside the band")
     return float(np.sqrt(np.trapezoid(density[inside], frequency[inside])))
-
-
-def folder_file(setup, name):
-    return Path(setup.folder) / name
