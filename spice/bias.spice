@@ -123,23 +123,13 @@ xrd27 divider26 divider27 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrd28 divider27 divider28 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrd29 divider28 vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* filter bias, 0.47 nA
-xmfb0 feed1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfb1 feed2 pgate feed1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfb2 feed3 pgate feed2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfb3 filter_gate pgate feed3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrep0 filter_gate filter_gate tap vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the filter devices, deep weak inversion
-xmrep1 filter_gate filter_gate tap vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrep2 filter_gate filter_gate tap vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrep3 filter_gate filter_gate tap vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* filter, about 1 GOhm and 3 pF
-* The filter devices run in weak inversion at zero drain-source voltage, so their resistance
-* follows kT/q over the replica current. They only slew at about 10 mV/ms when vref has to fall.
-xmfil0 tap filter_gate filter1 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfil1 filter1 filter_gate filter2 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfil2 filter2 filter_gate filter3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfil3 filter3 filter_gate vref vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcfil vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* vref filter, about 4 MOhm and 10 pF, a corner near 4 kHz
+* A plain RC keeps every node of the filter at a DC level that the divider sets.
+xrfil tap vref vss sky130_fd_pr__res_high_po w=0.35 l=4300
+xcfil0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ five units of about 2 pF
+xcfil1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfil2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfil3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfil4 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends bias

@@ -46,12 +46,12 @@ xpcasc_bypass vdd pcasc_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xin_replica in_copy in_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input device at 1/100
 xin_replica_sink in_copy nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 xvrefk_shift vrefk vrefk_foot in_copy in_copy sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ 0.2 uA
-xvrefk_lift vrefk vrefk_mid vss sky130_fd_pr__res_high_po w=0.35 l=1450 $ lifts vrefk to keep ktail 0.1 V above in
+xvrefk_lift vrefk vrefk_mid vss sky130_fd_pr__res_high_po w=0.35 l=750 $ sets ktail, high enough for the hold node at 10 nA and clear of vdd
 xvrefk_lift_lg vrefk_mid vrefk_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
 xvrefk_lift_switch vrefk_mid lg vrefk_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvrefk_sink vrefk_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_shift out_shifted out_foot out out sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ matches vrefk_shift
-xout_lift out_shifted out_mid vss sky130_fd_pr__res_high_po w=0.35 l=1450
+xout_lift out_shifted out_mid vss sky130_fd_pr__res_high_po w=0.35 l=750
 xout_lift_lg out_mid out_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
 xout_lift_switch out_mid lg out_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,16 +66,17 @@ xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 a
 * gain is unchanged.
 xheadroom_sense headroom_gate pcasc_gate in_copy in_copy sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xheadroom_diode headroom_gate headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * mirror source line
-* The held diode and mirror return through this resistor, which degenerates both in the same
-* ratio: 0.3 V at 10 nA, a few mV without leakage. The capacitor keeps its noise out of the
-* shaping band. The 0.1 V base lets hold go below the mirror source at the fast hot corner.
+* The held mirror returns through this resistor, which degenerates it by 0.15 V at 10 nA and a
+* few mV without leakage, so its transconductance grows far less than its current. The capacitor
+* keeps the resistor's noise out of the shaping band. The 0.1 V base lets hold go below the
+* mirror source at the fast hot corner.
 xhold_ground_leg hold_base icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 xhold_ground_base hold_base vss vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 0.1 V
-xhold_ground_degen hold_ground hold_base vss sky130_fd_pr__res_high_po w=0.35 l=32300 $ 30 MOhm
-xhold_ground_filter hold_ground vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, corner near 9 kHz
+xhold_ground_degen hold_ground hold_base vss sky130_fd_pr__res_high_po w=0.35 l=16150 $ 15 MOhm
+xhold_ground_filter hold_ground vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, corner near 21 kHz
 
 * gain select
 xlg_p lg hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
