@@ -18,7 +18,10 @@ LEAKAGE_LEVELS = ("0n", "10n")
 PEAK_WINDOW = (0.9, 1.1)
 REPEAT_ARRIVAL = 1.001e-3
 TOGGLE_ARRIVAL = 1.01e-3
+HELD_ARRIVAL = 20e-6
 SPUR_DELAY = 20e-6
+ESCAPE_PULSE = 200e-3
+OVERLOAD_ARRIVAL = 50e-6
 
 # power-up: settled within these windows, and the record's last fifth flat to a fifth of them
 CSA_SETTLE = 10e-3
@@ -140,7 +143,20 @@ def overshoot_percent(time, excursion, top):
 
 def powerup(_args):
     wave = record("powerup.txt", ("v(out)", "v(xdut.csa_out)"))
-    time, out, csa = wave["time"], wave["v(out)"], wave["v(xdut.csa_out)"]
+    settle_figure(wave["time"], wave["v(out)"], wave["v(xdut.csa_out)"])
+
+
+def escape(_args):
+    wave = record("escape.txt", ("v(out)", "v(xdut.csa_out)"))
+    before = wave["time"] < ESCAPE_PULSE
+    settle_figure(wave["time"][before], wave["v(out)"][before], wave["v(xdut.csa_out)"][before])
+    pulse = _window(wave, ESCAPE_PULSE - 0.5e-3)
+    figures = measure_pulse(pulse["time"], pulse["v(out)"], ESCAPE_PULSE)
+    print(f"# full-scale peak after the escape {figures.peak:.5f} V")
+
+
+def settle_figure(time, out, csa):
+    """Prints settle_ms: when the CSA output and out last enter their windows round the record's flat end."""
     csa_final, out_final = settled_level(time, csa, CSA_SETTLE), settled_level(time, out, OUT_SETTLE)
     if csa_final is None or out_final is None:
         print(f"# not flat at the record's end: CSA {csa[-1]:.4f} V, out {out[-1]:.5f} V")
@@ -153,6 +169,44 @@ def powerup(_args):
         print(f"settle_ms = {time[-1] * 1e3:.3f}")
         return
     print(f"settle_ms = {settle_time(time, (csa, out), (csa_final, out_final), (CSA_SETTLE, OUT_SETTLE)) * 1e3:.4f}")
+
+
+def overload(_args):
+    wave = record("overload.txt", ("v(out)", "v(xdut.csa_out)"))
+    time, out, csa = wave["time"], wave["v(out)"], wave["v(xdut.csa_out)"]
+    idle = time < OVERLOAD_ARRIVAL
+    if np.count_nonzero(idle) < 3:
+        raise WaveformError("overload.txt: fewer than three samples before the charge")
+    csa_idle, out_idle = float(np.mean(csa[idle])), float(np.mean(out[idle]))
+    check_at = check_time()
+    after = (time >= OVERLOAD_ARRIVAL) & (time < check_at)
+    if np.max(np.abs(csa[after] - csa_idle)) < 10 * CSA_SETTLE:
+        raise WaveformError("overload.txt: the CSA output never left its idle level")
+    back = settle_time(time[after], (csa[after], out[after]), (csa_idle, out_idle), (CSA_SETTLE, OUT_SETTLE))
+    print(f"# idle levels: out {out_idle:.5f} V, CSA {csa_idle:.4f} V; before the check pulse out {out[after][-1]:.5f} V, CSA {csa[after][-1]:.4f} V")
+    if back >= time[after][-1]:
+        print("# not back before the check pulse")
+    print(f"recover_ms = {(back - OVERLOAD_ARRIVAL) * 1e3:.4f}")
+    pulse = _window(wave, check_at - 50e-6)
+    check = measure_pulse(pulse["time"], pulse["v(out)"], check_at).peak
+    reference = record("reference.txt", ("v(out)", "v(xdut.csa_out)"))
+    normal = measure_pulse(reference["time"], reference["v(out)"], ARRIVAL).peak
+    print(f"# full-scale peak after the overload {check:.5f} V, without it {normal:.5f} V")
+    low, high = PEAK_WINDOW
+    if not low <= check / normal <= high:
+        raise WaveformError(f"overload.txt: the full-scale peak after the overload is {check / normal:.3f} of normal")
+
+
+def check_time():
+    path = run_folder() / "overload_check.txt"
+    try:
+        text = path.read_text().strip()
+        value = float(text)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: no check pulse time ({error})") from None
+    if value <= OVERLOAD_ARRIVAL:
+        raise WaveformError(f"{path}: check pulse at {value:g} s, not after the overload")
+    return value
 
 
 def settled_level(time, value, window):
@@ -213,10 +267,10 @@ def repeat(_args):
 
 def toggle(_args):
     peaks = {}
-    for name in ("toggle", "held"):
-        wave = _window(record(f"{name}.txt", ("v(out)", "v(xdut.csa_out)")), 0.95e-3)
-        level, in_band = _in_band(wave["v(xdut.csa_out)"], wave["time"], TOGGLE_ARRIVAL)
-        peaks[name] = measure_pulse(wave["time"], wave["v(out)"], TOGGLE_ARRIVAL).peak
+    for name, arrival in (("toggle", TOGGLE_ARRIVAL), ("held", HELD_ARRIVAL)):
+        wave = _window(record(f"{name}.txt", ("v(out)", "v(xdut.csa_out)")), arrival - 15e-6)
+        level, in_band = _in_band(wave["v(xdut.csa_out)"], wave["time"], arrival)
+        peaks[name] = measure_pulse(wave["time"], wave["v(out)"], arrival).peak
         print(f"# {name}: peak {peaks[name]:.5f} V, CSA before the pulse {level:.4f} V")
         if not in_band:
             print(f"# {name}: the CSA output is out of its band before the pulse")
@@ -232,6 +286,8 @@ def main():
     lin.set_defaults(run=linearity)
     commands.add_parser("leakage").set_defaults(run=leakage)
     commands.add_parser("powerup").set_defaults(run=powerup)
+    commands.add_parser("escape").set_defaults(run=escape)
+    commands.add_parser("overload").set_defaults(run=overload)
     commands.add_parser("repeat").set_defaults(run=repeat)
     commands.add_parser("toggle").set_defaults(run=toggle)
     args = parser.parse_args()

@@ -17,7 +17,7 @@ set wr_vecnames
 * there. The ramp breakpoint keeps the step short through the ramp, and 50 us is the largest step
 * after it.
 save v(out) v(xdut.csa_out)
-tran 1u 600m 0 50u
+tran 1u 200m 0 50u
 wrdata powerup.txt v(out) v(xdut.csa_out)
 .endc
 .end

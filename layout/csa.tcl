@@ -188,8 +188,8 @@ proc row_end {} {
 }
 
 # Join the tracks of a net in every band with a metal3 trunk left of the
-# devices, and label the ports on their lowest track.
-proc trunks {ports} {
+# devices, and label the ports and any inner nets on their lowest track.
+proc trunks {ports {inner {}}} {
     global bands
     set seen [dict create]
     foreach band $bands {
@@ -209,14 +209,14 @@ proc trunks {ports} {
             }
             paint_box m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [lindex $tracks end 0]
         }
-        if {$net in $ports} {
+        if {$net in $ports || $net in $inner} {
             box values [u $x1] [u [expr {$y1 - 0.25}]] [u [expr {$x1 + 0.5}]] [u [expr {$y1 + 0.25}]]
             label $net FreeSans 0.5 0 0 0 c m2
-            port make
+            if {$net in $ports} { port make }
         }
     }
-    foreach net $ports {
-        if {![dict exists $seen $net]} { error "port $net has no track" }
+    foreach net [concat $ports $inner] {
+        if {![dict exists $seen $net]} { error "$net has no track" }
     }
 }
 
@@ -409,9 +409,9 @@ proc amplifier {y} {
     mos $nmos 2 0.15 1 cf_low_plate lg fb vss
     mos $pmos 5 0.15 1 fb hg cf_low_plate vdd
     mos $pmos 1 0.15 1 cf_low_plate lg in vdd
-    # Cf is drawn 10 fF short, the coupling that extraction finds beside it
+    # Cf is drawn at 87 fF, since extraction finds about 8 fF of coupling beside it
     foreach plate {cf_low_plate cf_low_plate fb cf_low_plate cf_low_plate} {
-        set side [expr {$plate eq "fb" ? 6.52 : 6.92}]
+        set side [expr {$plate eq "fb" ? 6.40 : 6.92}]
         mim $side $side 1 in $plate 20
     }
     skip 4
@@ -445,163 +445,210 @@ proc amplifier {y} {
 
 # Discharge path
 #
-# Rows from the bottom: the bleed and boost devices, the feedback pair with
-# the fast hold drive, the window timers and logic, the power-on stack, the
-# zero resistor, the held mirror with its diode in the middle row, and the
-# MIMs of the hold capacitor and the two timers.
+# Rows from the bottom: the feedback pair with the source fold, fast pair,
+# boost and refill, the sub mirror, the hold drive, the timers and range flags,
+# the window logic, the freeze logic, the two timer stacks, the held mirror, and
+# the MIMs of the hold capacitor and the timers.
 
-# discharge sizes: w l, a count, or w and segment length with segments
+# discharge sizes: w l, or a count
 array set size {
+    pair {0.5 4}
     sub {0.5 4}
-    rail_sink {1 20}
-    bleed {1 8}
-    bleed_gate {1 1}
-    bleed_limit {1 8}
-    bleed_limits 5
-    boost_switch {1 4}
-    boost_gate {1 1}
-    boost_sink {1 20}
-    boost_diode {1 1}
-    boost {1 12}
-    pair_unit {0.5 20}
-    pair_in {1 20}
-    rail_sense {1 3}
-    fast_tail {1 8}
-    fast_switch {1 0.5}
+    narrow {0.5 2}
+    park {0.5 1}
     fast_pair {4 1}
-    fast_diode {1 4}
     fast_sink {1 4}
-    fast_off {1 0.5}
-    timer_sink {1 20}
-    timer_diode {1 1}
-    hg_timer_source {1 20}
-    hg_timer_reset {1 0.5}
-    fresh {1 1}
+    tail {1 8}
+    bleed_limits 5
+    boost {1 12}
+    weak {1 20}
+    square {1 1}
+    switch {1 0.5}
+    rail_sense {1 3}
+    low_sense {0.5 1}
     logic {1 0.15}
-    power_on_source {1 20}
-    power_on_sources 48
-    power_on_rows 4
+    power_on_sinks 24
+    freeze_sinks 32
     mirror {1 20}
-    hold_zero {0.35 43 100}
+    mirror_fingers 100
+    mirror_row 10
+    kick_cap {5 5}
     unit {30 30}
-    hold_store 36
+    hold_units 36
     power_on_caps 3
-    bypass {25 25}
+    freeze_caps 2
+}
+
+proc inverter {w l in out} {
+    mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $in vdd vdd
+    mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $in vss vss
+}
+
+# a long series stack over several rows, from its top device down; the rows
+# meet on trunks
+proc stack_rows {y device w l top gate bottom body count rows inner} {
+    set per_row [expr {($count + $rows - 1) / $rows}]
+    for {set first 0} {$first < $count} {incr first $per_row} {
+        set last [expr {min($first + $per_row, $count)}]
+        row_start $y
+        stack $device $w $l [expr {$first == 0 ? $top : "$inner$first"}] $gate \
+            [expr {$last == $count ? $bottom : "$inner$last"}] $body [expr {$last - $first}]
+        set y [row_end]
+    }
+    return $y
 }
 
 proc discharge {y} {
     global size
     set nmos sky130_fd_pr__nfet_01v8
     set pmos sky130_fd_pr__pfet_01v8
+    set hvt ${pmos}_hvt
 
-    # sub mirror, rail sink, gated bleed and boost
+    # feedback pair: out and source units alternate about the sub unit
+    # Everything else on ktail, out_shifted, vrefk and source_fold shares this
+    # row, so that each of them stays on one short track. ktail carries a
+    # fraction of a nA, and its wiring and wells set a pole of the slow loop
+    # that lets the 4 fC decay overshoot at 10 nA, so the row has no dummies
+    # and the other ktail devices sit next to the pair.
     row_start $y
-    mos $nmos {*}$size(sub) 1 sub_gate sub_gate vss vss
-    mos $nmos {*}$size(sub) 1 hold sub_gate vss vss
-    mos $nmos {*}$size(rail_sink) 1 rail_flag nbias vss vss
-    mos $nmos {*}$size(bleed) 1 hold_store rail_flag bleed_top vss
-    mos $nmos {*}$size(bleed_gate) 1 bleed_top hg_window bleed_limit0 vss
-    set count $size(bleed_limits)
-    for {set i 0} {$i < $count} {incr i} {
-        set below [expr {$i == $count - 1 ? "vss" : "bleed_limit[expr {$i + 1}]"}]
-        mos $nmos {*}$size(bleed_limit) 1 bleed_limit$i nbias $below vss
+    mos $pmos {*}$size(narrow) 1 in source_gate vdd vdd
+    mos $pmos {*}$size(narrow) 1 source_gate source_gate vdd vdd
+    mos $nmos {*}$size(narrow) 1 source_gate source_fold vss vss
+    mos $nmos {*}$size(narrow) 1 source_fold source_fold vss vss
+    foreach unit {out source out source sub source out source out} {
+        set drain [dict get {out hold_feed source source_fold sub sub_gate} $unit]
+        set gate [expr {$unit eq "out" ? "out_shifted" : "vrefk"}]
+        mos $hvt {*}$size(pair) 1 $drain $gate ktail ktail
     }
-    mos $nmos {*}$size(boost_switch) 1 boost_gate rail_flag boost_mid vss
-    mos $nmos {*}$size(boost_gate) 1 boost_mid hg_window boost_foot vss
-    mos $nmos {*}$size(boost_sink) 1 boost_foot nbias vss vss
+    mos $pmos {*}$size(square) 1 ktail low_mirror refill_top vdd
+    mos $hvt {*}$size(boost) 1 ktail boost_gate vdd vdd
+    mos $pmos {*}$size(tail) 1 refill_top timer_gate vdd vdd
+    mos $hvt {*}$size(fast_pair) 1 hold out_shifted fast_common fast_common
+    mos $hvt {*}$size(fast_pair) 1 fast_gate vrefk fast_common fast_common
     set y [row_end]
 
-    # pair_in between pair_out and pair_sub, dummies at the ends. pair_in stays
-    # one device of 1 um, because two halves of 0.5 um would carry 2.5 times its
-    # current in weak inversion and shift the hold loop's balance.
+    # sub mirror, diode in the middle
     row_start $y
-    mos $pmos {*}$size(pair_unit) 1 ktail ktail ktail ktail
-    mos $pmos {*}$size(pair_unit) 1 hold out_shifted ktail ktail
-    mos $pmos {*}$size(pair_in) 1 in vrefk ktail ktail
-    mos $pmos {*}$size(pair_unit) 1 sub_gate vrefk ktail ktail
-    mos $pmos {*}$size(pair_unit) 1 ktail ktail ktail ktail
-    mos $pmos {*}$size(rail_sense) 1 rail_flag vrefk_foot out out
-    mos $pmos {*}$size(boost_diode) 1 boost_gate boost_gate vdd vdd
-    mos ${pmos}_hvt {*}$size(boost) 1 ktail boost_gate vdd vdd
+    foreach drain {hold_feed hold_feed sub_gate hold_feed hold_feed} {
+        mos $nmos {*}$size(sub) 1 $drain sub_gate vss vss
+    }
+    set y [row_end]
 
-    # fast hold drive beside the pair, on the same gates
-    mos $pmos {*}$size(fast_pair) 1 hold out_shifted fast_common fast_common
-    mos $pmos {*}$size(fast_pair) 1 fast_gate vrefk fast_common fast_common
-    mos $pmos {*}$size(fast_switch) 1 fast_common window_b fast_top vdd
-    mos $pmos {*}$size(fast_tail) 1 fast_top timer_gate vdd vdd
-    mos $nmos {*}$size(fast_diode) 1 fast_gate fast_gate vss vss
+    # freeze switch, fast hold drive, bleed and boost
+    row_start $y
+    mos $nmos {*}$size(narrow) 1 hold_feed freeze_b hold vss
+    mos $pmos {*}$size(narrow) 1 hold_feed freeze hold vdd
+    mos $nmos {*}$size(park) 1 hold_feed freeze vss vss
+    mos $pmos {*}$size(tail) 1 fast_top timer_gate vdd vdd
+    mos $pmos {*}$size(switch) 1 fast_common window_b fast_top vdd
+    mos $nmos {*}$size(fast_sink) 1 fast_gate fast_gate vss vss
     mos $nmos {*}$size(fast_sink) 1 hold fast_gate vss vss
-    mos $nmos {*}$size(fast_off) 1 fast_gate window_b vss vss
+    mos $nmos {*}$size(switch) 1 fast_gate window_b vss vss
+    mos $nmos {*}$size(tail) 1 hold bleed_on bleed_limit0 vss
+    stack $nmos {*}$size(tail) bleed_limit0 nbias vss vss $size(bleed_limits)
+    mos $nmos {*}$size(fast_sink) 1 boost_gate bleed_on boost_foot vss
+    mos $nmos {*}$size(weak) 1 boost_foot nbias vss vss
+    mos $pmos {*}$size(square) 1 boost_gate boost_gate vdd vdd
+    mos $pmos {*}$size(switch) 1 boost_gate hg_window vdd vdd
     set y [row_end]
 
-    # window timers and logic
+    # timer bias, hg timer and range flags
     row_start $y
-    mos $nmos {*}$size(timer_sink) 1 timer_gate nbias vss vss
-    mos $pmos {*}$size(timer_diode) 1 timer_gate timer_gate vdd vdd
-    mos $pmos {*}$size(hg_timer_source) 1 hg_timer timer_gate vdd vdd
-    mos $nmos {*}$size(hg_timer_reset) 1 hg_timer lg vss vss
-    mos $pmos {*}$size(fresh) 1 hg_fresh hg_timer vdd vdd
-    mos $nmos {*}$size(fresh) 1 hg_fresh hg_timer vss vss
-    mos $pmos {*}$size(fresh) 1 power_on_fresh power_on_timer vdd vdd
-    mos $nmos {*}$size(fresh) 1 power_on_fresh power_on_timer vss vss
-    mos $pmos {*}$size(logic) 1 window_pull hg vdd vdd
-    mos $pmos {*}$size(logic) 1 window_pull hg_fresh vdd vdd
-    mos $pmos {*}$size(logic) 1 window_b power_on_fresh window_pull vdd
-    mos $nmos {*}$size(logic) 1 window_b hg window_mid vss
-    mos $nmos {*}$size(logic) 1 window_mid hg_fresh vss vss
-    mos $nmos {*}$size(logic) 1 window_b power_on_fresh vss vss
-    mos $pmos {*}$size(logic) 1 hg_window_b hg vdd vdd
-    mos $pmos {*}$size(logic) 1 hg_window_b hg_fresh vdd vdd
-    mos $nmos {*}$size(logic) 1 hg_window_b hg hg_window_mid vss
-    mos $nmos {*}$size(logic) 1 hg_window_mid hg_fresh vss vss
-    mos $pmos {*}$size(logic) 1 hg_window hg_window_b vdd vdd
-    mos $nmos {*}$size(logic) 1 hg_window hg_window_b vss vss
+    mos $nmos {*}$size(weak) 1 timer_gate nbias vss vss
+    mos $pmos {*}$size(square) 1 timer_gate timer_gate vdd vdd
+    mos $pmos {*}$size(weak) 1 timer_ngate timer_gate vdd vdd
+    mos $nmos {*}$size(weak) 1 timer_ngate timer_ngate vss vss
+    mos $pmos {*}$size(switch) 1 hg_timer hg vdd vdd
+    mos $nmos {*}$size(weak) 1 hg_timer timer_ngate vss vss
+    mos $pmos {*}$size(rail_sense) 1 rail_flag vrefk_foot out out
+    mos $nmos {*}$size(weak) 1 rail_flag nbias vss vss
+    mos $nmos {*}$size(low_sense) 1 low_mirror in out vss
+    mos $pmos {*}$size(square) 1 low_mirror low_mirror vdd vdd
+    mos $pmos {*}$size(square) 1 low low_mirror vdd vdd
+    mos $nmos {*}$size(weak) 1 low timer_ngate vss vss
     set y [row_end]
 
-    # power-on stack, power_on_timer at the top and vdd at the bottom; the
-    # rows meet on trunks
-    set total $size(power_on_sources)
-    set rows $size(power_on_rows)
-    set per_row [expr {($total + $rows - 1) / $rows}]
-    for {set first $total} {$first > 0} {incr first -$per_row} {
-        set last [expr {max($first - $per_row, 0)}]
-        set top [expr {$first == $total ? "power_on_timer" : "power_on_stack$first"}]
-        set bottom [expr {$last == 0 ? "vdd" : "power_on_stack$last"}]
+    # window, hg window and bleed logic, railed and the edge inverters
+    row_start $y
+    inverter {*}$size(square) power_on_timer power_on_closed
+    inverter {*}$size(square) hg_timer hg_closed
+    mos $pmos {*}$size(logic) 1 window power_on_closed vdd vdd
+    mos $pmos {*}$size(logic) 1 window_pull lg vdd vdd
+    mos $pmos {*}$size(logic) 1 window hg_closed window_pull vdd
+    mos $nmos {*}$size(logic) 1 window power_on_closed window_mid vss
+    mos $nmos {*}$size(logic) 1 window_mid lg vss vss
+    mos $nmos {*}$size(logic) 1 window_mid hg_closed vss vss
+    inverter {*}$size(logic) window window_b
+    mos $pmos {*}$size(logic) 1 hg_window_pull lg vdd vdd
+    mos $pmos {*}$size(logic) 1 hg_window hg_closed hg_window_pull vdd
+    mos $nmos {*}$size(logic) 1 hg_window lg vss vss
+    mos $nmos {*}$size(logic) 1 hg_window hg_closed vss vss
+    mos $pmos {*}$size(logic) 1 bleed_on_b rail_flag vdd vdd
+    mos $pmos {*}$size(logic) 1 bleed_on_b hg_window vdd vdd
+    mos $nmos {*}$size(logic) 1 bleed_on_b rail_flag bleed_on_mid vss
+    mos $nmos {*}$size(logic) 1 bleed_on_mid hg_window vss vss
+    inverter {*}$size(logic) bleed_on_b bleed_on
+    mos $pmos {*}$size(logic) 1 railed_b_pull rail_flag vdd vdd
+    mos $pmos {*}$size(logic) 1 railed_b low railed_b_pull vdd
+    mos $nmos {*}$size(logic) 1 railed_b rail_flag vss vss
+    mos $nmos {*}$size(logic) 1 railed_b low vss vss
+    inverter {*}$size(logic) railed_b railed
+    inverter {*}$size(logic) low low_b
+    inverter {*}$size(logic) rail_flag high_b
+    set y [row_end]
+
+    # freeze timer set, window kick and freeze logic
+    row_start $y
+    mim {*}$size(kick_cap) 1 set_kick railed
+    mos $nmos {*}$size(weak) 1 set_kick timer_ngate vss vss
+    inverter {*}$size(logic) set_kick set_b
+    mos $pmos {*}$size(switch) 1 freeze_timer set_b vdd vdd
+    inverter {*}$size(square) freeze_timer expired
+    inverter {*}$size(logic) expired expired_b
+    foreach {kick edge} {kick_rise expired kick_low low_b kick_high high_b} {
+        mim {*}$size(kick_cap) 1 $kick $edge
+        mos $nmos {*}$size(weak) 1 $kick timer_ngate vss vss
+    }
+    mos $pmos {*}$size(logic) 1 kick_pull kick_rise vdd vdd
+    mos $pmos {*}$size(logic) 1 kick_leave kick_low kick_pull vdd
+    mos $pmos {*}$size(logic) 1 kick_b kick_high kick_leave vdd
+    mos $pmos {*}$size(logic) 1 kick_b expired kick_pull vdd
+    mos $nmos {*}$size(logic) 1 kick_b kick_rise vss vss
+    mos $nmos {*}$size(logic) 1 kick_b kick_low kick_mid vss
+    mos $nmos {*}$size(logic) 1 kick_b kick_high kick_mid vss
+    mos $nmos {*}$size(logic) 1 kick_mid expired vss vss
+    mos $pmos {*}$size(switch) 1 power_on_timer kick_b vdd vdd
+    foreach gate {railed expired_b window_b} {
+        mos $pmos {*}$size(logic) 1 freeze_b $gate vdd vdd
+    }
+    mos $nmos {*}$size(logic) 1 freeze_b railed freeze_mid0 vss
+    mos $nmos {*}$size(logic) 1 freeze_mid0 expired_b freeze_mid1 vss
+    mos $nmos {*}$size(logic) 1 freeze_mid1 window_b vss vss
+    inverter {*}$size(logic) freeze_b freeze
+    set y [row_end]
+
+    # timer stacks
+    set y [stack_rows $y $nmos {*}$size(weak) power_on_timer timer_ngate vss vss $size(power_on_sinks) 2 power_on_stack]
+    set y [stack_rows $y $nmos {*}$size(weak) freeze_timer timer_ngate vss vss $size(freeze_sinks) 3 freeze_stack]
+
+    # held mirror, 1 um fingers
+    for {set left $size(mirror_fingers)} {$left > 0} {incr left -$size(mirror_row)} {
         row_start $y
-        stack $pmos {*}$size(power_on_source) $top timer_gate $bottom vdd [expr {$first - $last}]
+        mos $nmos {*}$size(mirror) [expr {min($left, $size(mirror_row))}] in hold hold_ground vss
         set y [row_end]
     }
 
-    # zero resistor
-    row_start $y
-    lassign $size(hold_zero) w l segments
-    resistor $w $l $segments hold hold_store vss
-    set y [row_end]
-
-    # held mirror: 100 fingers of 1 um in nine rows, the diode in the middle
-    foreach layout {11 11 11 11 {6 diode 6} 11 11 11 11} {
-        row_start $y
-        foreach part $layout {
-            if {$part eq "diode"} {
-                mos $nmos {*}$size(mirror) 1 hold hold hold_ground vss
-            } else {
-                mos $nmos {*}$size(mirror) $part in hold hold_ground vss
-            }
-        }
-        set y [row_end]
-    }
-
-    # C_K in columns of three, then the timer capacitors and the zero's bypass
-    set columns [expr {$size(hold_store) / 3}]
+    # hold capacitor in columns of three on hold, then the timer capacitors to vdd
+    set columns [expr {$size(hold_units) / 3}]
     set half [expr {($columns + 1) / 2}]
     row_start $y
-    for {set i 0} {$i < $half} {incr i} { mim {*}$size(unit) 3 hold_store vss }
-    mim {*}$size(unit) $size(power_on_caps) power_on_timer vss
+    for {set i 0} {$i < $half} {incr i} { mim {*}$size(unit) 3 hold vss }
+    mim {*}$size(unit) $size(power_on_caps) vdd power_on_timer
     set y [row_end]
     row_start $y
-    for {set i $half} {$i < $columns} {incr i} { mim {*}$size(unit) 3 hold_store vss }
-    mim {*}$size(unit) 1 hg_timer vss
-    mim {*}$size(bypass) 1 hold hold_store
+    for {set i $half} {$i < $columns} {incr i} { mim {*}$size(unit) 3 hold vss }
+    mim {*}$size(unit) $size(freeze_caps) vdd freeze_timer
+    mim {*}$size(unit) 1 vdd hg_timer
     return [row_end]
 }
 
@@ -611,7 +658,8 @@ set ports {in out fb hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vr
     out_shifted hold_ground vdd vss}
 set y [amplifier 0]
 set y [discharge [expr {$y + 4}]]
-trunks $ports
+# hold keeps its name in the extracted netlist, where benches set it with .ic
+trunks $ports {hold}
 
 select top cell
 save csa

@@ -197,6 +197,104 @@ def test_garbled_powerup_record_fails(tmp_path):
     assert "not a number" in error
 
 
+def escape_case(folder, settle=20e-3, drift=0.0):
+    # 50 us steps up to the pulse, as the bench's step limit allows
+    time = np.concatenate([np.linspace(0, 200e-3, 4001), np.linspace(200e-3, 200.005e-3, 2101)[1:]])
+    csa = np.where(time < settle, 1.79, 1.29) + drift * time / 200e-3
+    out = np.where(time < settle, 0.45, 0.418) + crrc(time, 0.76, 0.0, arrival=200e-3)
+    write(folder, "escape.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
+
+
+def test_escape_settle_time(tmp_path):
+    escape_case(tmp_path)
+    code, figures, _ = run(tmp_path, "escape")
+    assert code == 0
+    assert figures["settle_ms"] == [pytest.approx(20.0, abs=0.02)]
+
+
+def test_escape_pulse_is_not_part_of_the_settling(tmp_path):
+    escape_case(tmp_path, settle=55e-3)
+    _, figures, _ = run(tmp_path, "escape")
+    assert figures["settle_ms"] == [pytest.approx(55.0, abs=0.02)]
+
+
+def test_escape_still_drifting_reports_the_record_length(tmp_path):
+    escape_case(tmp_path, drift=0.02)
+    _, figures, _ = run(tmp_path, "escape")
+    assert figures["settle_ms"] == [pytest.approx(199.95, abs=0.02)]
+
+
+def test_missing_escape_record_fails(tmp_path):
+    code, figures, error = run(tmp_path, "escape")
+    assert code != 0
+    assert "settle_ms" not in figures
+    assert "escape.txt" in error
+
+
+def overload_case(folder, back=4e-3, sign=1, stuck=False, check_peak=0.78):
+    coarse = np.concatenate([np.linspace(0, 50e-6, 6), np.linspace(50e-6, 14.95e-3, 15001)[1:]])
+    time = np.concatenate([coarse[:-1], np.linspace(14.95e-3, 15.006e-3, 5601)])
+    late = time - 50e-6
+    swing = np.where(late < 0, 0.0, np.where(late < back - 0.5e-3, 1.0, np.exp(-(late - back + 0.5e-3) / 0.1e-3)))
+    if stuck:
+        swing = np.where(late < 0, 0.0, 1.0)
+    csa = 1.29 - sign * 0.9 * swing
+    out = 0.418 + 0.3 * swing * (late < 1e-3) + crrc(time, check_peak, 0.0, arrival=15e-3)
+    write(folder, "overload.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
+    (folder / "overload_check.txt").write_text("0.015\n")
+    short = np.linspace(0, 5e-6, 2501)
+    write(folder, "reference.txt", {"time": short, "v(out)": crrc(short, 0.78, 0.418), "v(xdut.csa_out)": np.full_like(short, 1.29)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overload_recovery(tmp_path, sign):
+    overload_case(tmp_path, sign=sign)
+    code, figures, _ = run(tmp_path, "overload")
+    assert code == 0
+    # 0.9 V falls to 10 mV in ln(90) time constants after the knee at 3.5 ms
+    assert figures["recover_ms"] == [pytest.approx(3.5 + 0.1 * np.log(90), abs=0.01)]
+
+
+def test_overload_not_back_reports_the_record_length(tmp_path):
+    overload_case(tmp_path, stuck=True)
+    _, figures, _ = run(tmp_path, "overload")
+    assert figures["recover_ms"] == [pytest.approx(14.95, abs=0.01)]
+
+
+def test_overload_low_check_pulse_fails(tmp_path):
+    overload_case(tmp_path, check_peak=0.6)
+    code, figures, error = run(tmp_path, "overload")
+    assert code != 0
+    assert "0.769 of normal" in error
+
+
+def test_overload_without_reference_fails(tmp_path):
+    overload_case(tmp_path)
+    (tmp_path / "reference.txt").unlink()
+    code, _, error = run(tmp_path, "overload")
+    assert code != 0
+    assert "reference.txt" in error
+
+
+def test_overload_without_check_time_fails(tmp_path):
+    overload_case(tmp_path)
+    (tmp_path / "overload_check.txt").write_text("garbled\n")
+    code, figures, error = run(tmp_path, "overload")
+    assert code != 0
+    assert "recover_ms" not in figures
+    assert "no check pulse time" in error
+
+
+def test_overload_without_an_excursion_fails(tmp_path):
+    time = np.linspace(0, 15.006e-3, 3001)
+    write(tmp_path, "overload.txt", {"time": time, "v(out)": np.full_like(time, 0.418), "v(xdut.csa_out)": np.full_like(time, 1.29)})
+    (tmp_path / "overload_check.txt").write_text("0.015\n")
+    code, figures, error = run(tmp_path, "overload")
+    assert code != 0
+    assert "recover_ms" not in figures
+    assert "never left" in error
+
+
 def pulse_case(folder, peak=0.78, baseline=0.418, csa=1.29):
     time = np.linspace(0, 5e-6, 2501)
     step = np.where(time >= 1e-6, -0.4 * (1 - np.exp(-(time - 1e-6) / 40e-9)), 0.0)
@@ -224,3 +322,29 @@ def test_pulse_without_csa_record_fails(tmp_path):
     code, figures, error = run(tmp_path, "pulse")
     assert code != 0
     assert "v(xdut.csa_out)" in error
+
+
+def toggle_case(folder, toggled_peak=0.39, held_peak=0.39):
+    coarse = np.arange(0, 1.0099e-3, 0.5e-6)
+    time = np.concatenate([coarse, np.linspace(1.0099e-3, 1.015e-3, 511)])
+    write(folder, "toggle.txt", {"time": time, "v(out)": crrc(time, toggled_peak, 0.418, arrival=1.01e-3),
+                                  "v(xdut.csa_out)": np.full_like(time, 1.29)})
+    short = np.concatenate([np.arange(0, 19.9e-6, 0.5e-6), np.linspace(19.9e-6, 25e-6, 511)])
+    write(folder, "held.txt", {"time": short, "v(out)": crrc(short, held_peak, 0.418, arrival=20e-6),
+                               "v(xdut.csa_out)": np.full_like(short, 1.29)})
+
+
+def test_toggle_ratio_takes_each_record_at_its_own_arrival(tmp_path):
+    toggle_case(tmp_path, toggled_peak=0.37)
+    code, figures, _ = run(tmp_path, "toggle")
+    assert code == 0
+    assert figures["toggle_ratio"] == [pytest.approx(0.37 / 0.39, abs=2e-3)]
+
+
+def test_toggle_without_held_record_fails(tmp_path):
+    toggle_case(tmp_path)
+    (tmp_path / "held.txt").unlink()
+    code, figures, error = run(tmp_path, "toggle")
+    assert code != 0
+    assert "toggle_ratio" not in figures
+    assert "held.txt" in error

@@ -26,8 +26,8 @@ GROUPS = (
 # leakage feedback of the CSA: pair, held mirror, hold aids and their windows, Cf switches
 FEEDBACK = {
     "xcsa": re.compile(
-        r"^x(pair_|sub_|hold_|mirror$|timer_|hg_timer_|power_on_|hg_fresh_|window_|hg_window_|"
-        r"rail_|bleed|boost|fast_|cf_switch_|cf_park$)"
+        r"^x(pair_|sub_|fold_|source$|source_diode$|freeze|park$|mirror$|hold_|timer_|hg_|power_on_|"
+        r"window_|rail_|railed_|low_|high_b_|set_|expired|kick|bleed|boost|fast_|refill_|cf_switch_|cf_park$)"
     ),
     "xcsa_bias": re.compile(r"^x(in_replica|vrefk_|out_shift|out_lift|headroom_|hold_ground_)"),
 }
