@@ -484,6 +484,20 @@ proc inverter {w l in out} {
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $in vss vss
 }
 
+proc nand2 {w l a b out mid} {
+    mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $a vdd vdd
+    mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $b vdd vdd
+    mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $a $mid vss
+    mos sky130_fd_pr__nfet_01v8 $w $l 1 $mid $b vss vss
+}
+
+proc nor2 {w l a b out pull} {
+    mos sky130_fd_pr__pfet_01v8 $w $l 1 $pull $a vdd vdd
+    mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $b $pull vdd
+    mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $a vss vss
+    mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $b vss vss
+}
+
 # a long series stack over several rows, from its top device down; the rows
 # meet on trunks
 proc stack_rows {y device w l top gate bottom body count rows inner} {
@@ -579,19 +593,10 @@ proc discharge {y} {
     mos $nmos {*}$size(logic) 1 window_mid lg vss vss
     mos $nmos {*}$size(logic) 1 window_mid hg_closed vss vss
     inverter {*}$size(logic) window window_b
-    mos $pmos {*}$size(logic) 1 hg_window_pull lg vdd vdd
-    mos $pmos {*}$size(logic) 1 hg_window hg_closed hg_window_pull vdd
-    mos $nmos {*}$size(logic) 1 hg_window lg vss vss
-    mos $nmos {*}$size(logic) 1 hg_window hg_closed vss vss
-    mos $pmos {*}$size(logic) 1 bleed_on_b rail_flag vdd vdd
-    mos $pmos {*}$size(logic) 1 bleed_on_b hg_window vdd vdd
-    mos $nmos {*}$size(logic) 1 bleed_on_b rail_flag bleed_on_mid vss
-    mos $nmos {*}$size(logic) 1 bleed_on_mid hg_window vss vss
+    nor2 {*}$size(logic) lg hg_closed hg_window hg_window_pull
+    nand2 {*}$size(logic) rail_flag hg_window bleed_on_b bleed_on_mid
     inverter {*}$size(logic) bleed_on_b bleed_on
-    mos $pmos {*}$size(logic) 1 railed_b_pull rail_flag vdd vdd
-    mos $pmos {*}$size(logic) 1 railed_b low railed_b_pull vdd
-    mos $nmos {*}$size(logic) 1 railed_b rail_flag vss vss
-    mos $nmos {*}$size(logic) 1 railed_b low vss vss
+    nor2 {*}$size(logic) rail_flag low railed_b railed_b_pull
     inverter {*}$size(logic) railed_b railed
     inverter {*}$size(logic) low low_b
     inverter {*}$size(logic) rail_flag high_b
