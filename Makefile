@@ -7,9 +7,10 @@ ENC_SWEEP_JOBS ?= 2
 CHARACTERISE_JOBS ?= 2
 SUPPLY_JOBS ?= 2
 SUPPLY_CORNERS ?= tt,ss_cold,ff_hot
+OVERLOAD_JOBS ?= 4
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise supply-step
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise supply-step overload-sweep
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,7 +49,7 @@ enc-schematic: deps
 	signoff sim $(CONFIG) trim --schematic
 
 # each block's shortest bench at the crossings of the ranges, outside CI; figures in build/crossings.log
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim -j $(CROSSING_JOBS) crossings/crossings.toml shaper_loop csa_loop power pulse trim \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
@@ -84,3 +85,11 @@ supply-step: deps
 		--at cd=4e-12,20e-12 --at leak=0,1e-8 --out build/supply/ac > build/supply_ac.log 2>&1; \
 		status=$$?; cat build/supply_ac.log; exit $$status
 	$(PYTHON) tools/supply_tables.py build/supply/step build/supply/ac
+
+# recovery after 1 to 100 times full scale of both signs at tt on the drawn core, outside CI; table in doc/
+overload-sweep: deps model layout
+	mkdir -p build
+	signoff sim -j $(OVERLOAD_JOBS) $(CONFIG) overload --corner tt --at hg=0,1 --at leak=0 --at sign=-1,1 \
+		--at times=1,3,10,30,100 --at check_at=60e-3 --out build/overload > build/overload.log 2>&1; \
+		cat build/overload.log
+	$(PYTHON) datasheet/overload.py build/overload.log doc/overload.csv

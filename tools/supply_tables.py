@@ -53,14 +53,15 @@ class TableError(RuntimeError):
     """A run folder without the figures that the tables need."""
 
 
-def circuit_commit():
-    """Short hash of HEAD, marked when the circuits under spice/ differ from it."""
+def circuit_commit(folders=("spice",)):
+    """Short hash of HEAD, marked when the circuits in these folders differ from it."""
     root = Path(__file__).resolve().parents[1]
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if done.returncode != 0:
         raise TableError("git rev-parse failed, so the tables cannot name their circuit")
-    changed = subprocess.run(["git", "status", "--porcelain", "spice"], cwd=root, capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes to spice/" if changed.stdout.strip() else "")
+    changed = subprocess.run(["git", "status", "--porcelain", *folders], cwd=root, capture_output=True, text=True)
+    marks = " and ".join(f"{folder}/" for folder in folders)
+    return done.stdout.strip() + (f" with local changes to {marks}" if changed.stdout.strip() else "")
 
 
 def load(folder, bench):
