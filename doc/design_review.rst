@@ -168,24 +168,24 @@ of that reading.
        of about 0.8 ms that an hg rising edge opens. Nothing drains the hold node on an
        excursion of the CSA output alone.
      - Own row ``quiet`` (repeat bench, spur_mv, both gains, 0 and 10 nA, every
-       corner). Still open at ff_hot, high gain, 10 nA (15.7 mV, a dip 20 us after the
-       peak, not a false hit), listed in signoff/pending.
+       corner). Its last miss, a dip 20 us after the peak at ff_hot, high gain, 10 nA, was
+       closed by N10's repair.
    * - N2
      - serious
      - After power-up the held sink stayed empty for 100 to 250 ms with the CSA output
        0.2 V under its working level, and settle_ms could not see it.
      - A power-on window of 50 to 75 ms runs the fast hold drive, which fills the hold
        node at a few nA. settle_ms now counts until the CSA output is within 10 mV and
-       out within 5 mV of the flat end of a 600 ms record.
+       out within 5 mV of the flat end of a 200 ms record.
      - ``startup`` at 4 and 20 pF and own row ``startup_leak`` at 0.1 and 10 nA, every
        corner (powerup bench).
    * - N3
      - serious
      - The 4 fC decay at 10 nA overshot 30 to 41% at every corner, because the
        mirror's transconductance grows a hundredfold with its current.
-     - The diode and the mirror return through one 30 MOhm source line, so both are
-       degenerated in the same ratio. C_K is 36 units returned to vss, with a 4 MOhm
-       zero.
+     - The mirror returns through a source line that degenerates it at 10 nA (30 MOhm
+       with the held diode on it at first, 15 MOhm since N8 made the hold node a pure
+       integrator). C_K is 36 units returned to vss.
      - Own row ``overshoot`` (leakage bench, csa_overshoot_pct at 0 and 10 nA, both
        gains, every corner).
    * - N4
@@ -206,8 +206,8 @@ of that reading.
      - No circuit change. The enc row runs at zero leakage. The datasheet gives ENC at
        0 and 10 nA from ``.noise`` and adds the detector's shot noise analytically.
      - The Noise section of doc/datasheet.md, from ``make enc-sweep``: ENC at 0 and
-       10 nA at every corner, with the detector's shot noise added. The mirror adds
-       about 556 e at 10 nA, more than the 340 e expected, which is listed
+       10 nA at every corner, with the detector's shot noise added. The feedback adds
+       590 to 612 e at 10 nA, more than the 340 e expected, which is listed
        (held_mirror_noise).
    * - N6
      - minor
@@ -225,5 +225,99 @@ of that reading.
        stays a schematic. Every MIM of the drawn core is a repeated unit of at most
        30 x 30 um in the schematic too.
      - ``drc``, ``lvs``, ``pex`` and the ``csa_gain`` row of signoff/csa.toml. The
-       channel rows still run on the csa schematic (signoff/pending,
-       csa_extracted_channel).
+       channel's rows run on the extracted core since N8.
+
+Drawn core, overload and noise
+------------------------------
+
+A third reading took the drawn core, the model and the noise, and ran copies of the project
+at tt and the worst corners. Its serious cases all came from the discharge path's DC balance
+resting on pA currents, and the plan's changed leakage-feedback section was read again by
+hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) come with the next part
+of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N8
+     - serious
+     - With the extracted core the channel's operating point at high gain landed with the
+       hold node near 0 V and the CSA output at 1.77 V (full-scale peak 0.060 V) at every
+       corner. From that start the schematic needed 14 to 18 ms with 10 nA, and more than
+       30 ms with none.
+     - A discharge path with one operating point: the hold node is a pure integrator, the
+       source branch is folded to a PMOS mirror from vdd, every timer node rests at 0 V, and
+       a CSA output still out of range after a freeze re-opens the power-on window. On the
+       extracted core the channel runs with gmin at 1e-14 S, because the default across the
+       held mirror's 100 drain junctions sank 130 pA from the input (doc/failures.md).
+     - Every row of signoff/channel.toml on the extracted core, and own row ``escape``
+       (hold node at 0 V and CSA output at vdd by ``.ic``, both gains, 0 and 10 nA, every
+       corner, at most 100 ms).
+   * - N9
+     - serious
+     - 100 times full scale at high gain lifted the input to 1.98 V, pair_in conducted
+       backwards and pumped the hold node, and the CSA output sat near its top rail from
+       2 to 25 ms (back after 45 ms). Ten times full scale took 16 ms.
+     - While the CSA output is out of range the hold node is frozen behind a transmission
+       gate and the pair's side is parked at vss, so no current reaches it either way.
+     - Own row ``overload`` (ten times full scale of both signs, both gains, 0 and 10 nA,
+       every corner, at most 10 ms, with a full-scale check pulse afterwards), and the
+       recovery from 1 to 100 times full scale in doc/datasheet.md (``make overload-sweep``).
+   * - N10
+     - serious
+     - The quiet row missed at ff_hot, high gain, 10 nA (15.7 mV), a dip 20 us after the
+       peak while ktail fell below the input and pair_in discharged it.
+     - N8's repair: nothing on the input can conduct backwards.
+     - Own row ``quiet`` (repeat bench).
+   * - N13
+     - minor
+     - The held mirror made three times 2qI at 10 nA (556 e at 4 pF, high gain, tt).
+     - The mirror now returns through 15 MOhm with 0.5 pF, and the datasheet gives ENC at
+       0 and 10 nA from the new network.
+     - The Noise section of doc/datasheet.md (``make enc-sweep``, schematic), and the
+       pending item held_mirror_noise while it stays above 2qI.
+   * - N14
+     - minor
+     - The documents called the schematic "transistors with estimated wire loads", but the
+       csa schematic had lost its wire loads when it was drawn and its Cf was 90 fF.
+     - The channel's rows run on the extracted core, and the README and the datasheet say
+       what each netlist holds (Cf at the drawn 87 fF and no wiring on the schematic).
+     - The Source column of the results tables.
+   * - P1
+     - plan
+     - A freeze keyed to the output level alone is a second operating point: at DC a frozen
+       hold node floats.
+     - Each freeze ends when a timer set on the rising edge of the range flag runs out,
+       about 50 ms later, and the timer rests run out, so nothing is frozen at DC. The
+       power-on and hg windows override the freeze.
+     - ``escape``, ``startup`` and ``startup_leak``.
+   * - P2
+     - plan
+     - The pair alone refills the hold node at about 3 mV/ms, too slow for the escape row.
+     - A CSA output still out of range when the freeze ends, or one that leaves either rail
+       afterwards, re-opens the power-on window and its fast hold drive. The tail also gets
+       a graded copy of the low sense current.
+     - ``escape`` at 0 and 10 nA.
+   * - P3
+     - plan
+     - No tail level keeps the pair out of reverse conduction once the input is free to
+       move in an overload.
+     - The rule is kept on the hold node (frozen while out of range), and the source branch
+       is folded from vdd, so it turns off rather than reversing.
+     - ``overload``.
+   * - P4
+     - plan
+     - The held diode drains a frozen C_K.
+     - There is no held diode. The hold node is the mirror gate and C_K alone.
+     - ``overload`` at 10 nA.
+   * - P5
+     - plan
+     - A hold node that is only bounded still leaves about 25 ms after ten times full scale.
+     - A freeze, as P1.
+     - ``overload``.

@@ -77,15 +77,25 @@ The blocks follow the architecture, with the changes below. Each is explained in
 doc/failures.md.
 
 - vref is a fixed share of vdd from a res_high_po divider.
-- The leakage feedback has a third pair device mirrored out of the hold node, so a
-  full-scale hit does not overcharge C_K.
-- The held diode and mirror return through one 30 MOhm source line in csa_bias, which
-  degenerates both in the same ratio and keeps the slow loop damped at 10 nA.
-- Two windows made of a MIM unit charged by a nA current open the hold aids: one for
-  about 0.8 ms after hg rises (a bleed of the hold capacitor while the CSA output sits
-  railed, a tail boost and a weak fast hold drive), one for 50 to 75 ms after power-up
-  (the fast hold drive, which fills the hold node). Nothing acts on an excursion of the
-  CSA output alone, so a hit's recovery cannot trigger a false hit.
+- The hold node is the held mirror's gate and a pure integrator (C_K, no diode). The
+  feedback pair splits its tail 4:4:1 into an out branch onto the hold node, a source
+  branch folded up to a PMOS mirror from vdd into the input, and a sub branch mirrored
+  1:4 out of the hold node, so the pair balances at equal gates whatever the leakage and
+  nothing on the input can conduct backwards.
+- While the CSA output is out of its linear range the hold node is frozen: a switch cuts
+  the pair off and parks its side at vss. Each freeze ends after about 50 ms. A CSA output
+  still out of range when it ends, or one that leaves a rail afterwards, opens the
+  power-on window again, whose fast hold drive settles the hold node where the pair would.
+- The held mirror returns through one 15 MOhm source line in csa_bias, which keeps the
+  slow loop damped at 10 nA.
+- Two windows made of MIM units discharged by sub-nA sinks open the hold aids: one for
+  about 0.7 ms after hg rises (a bleed of the hold capacitor while the CSA output sits
+  railed, a tail boost and the fast hold drive), one for about 60 ms after power-up or a
+  re-arm (the fast hold drive). Every timer node rests at 0 V, so at DC no window is open
+  and nothing is frozen. Nothing acts on an excursion of the CSA output alone, so a hit's
+  recovery cannot trigger a false hit.
+- The tail gets a copy of the low-side range sense current (up to about 6 nA), so a CSA
+  output held low refills the hold node in milliseconds once the freeze has ended.
 - A small sense device lowers the CSA output where the input device leaves little
   headroom (fast and hot).
 - The open 400 fF plate is parked on the input.
@@ -94,8 +104,10 @@ doc/failures.md.
 - The shaper's resistor legs are shorter and its trim span wider (0.75 to 1.40 us at tt),
   so that the crossings of slow passives with fast transistors and the reverse stay in
   range (doc/crossings.md).
-- Cf is drawn at 90 fF, because the drawn core adds about 10 fF of coupling from its input
-  side to its output side.
+- Cf is drawn at 87 fF, because the drawn core adds about 8 fF of coupling from its input
+  side to its output side. The schematic holds neither that coupling nor any other wiring,
+  so its charge gain is about 10% above the drawn core's.
+- vref is filtered by a plain RC (4 MOhm, 10 pF).
 
 ## Use
 
@@ -124,13 +136,16 @@ failing item is on the pending list (signoff/pending), which CI prints.
 | `make layout` | Runs layout/csa.tcl in Magic and writes build/layout/csa.gds |
 | `make plot` | Draws doc/csa_layout.png from that GDS |
 | `make table` | Rewrites data/tp_table.csv, the nominal peaking time per code, from the transistors at tt |
-| `make crossings` | Runs each block's shortest bench and the trim at the crossings of the ranges (crossings/crossings.toml, outside CI); results in doc/crossings.md |
+| `make crossings` | Runs each block's shortest bench and the trim at the crossings of the ranges on the drawn core (crossings/crossings.toml, outside CI); results in doc/crossings.md |
 | `make enc-schematic` | ENC at every corner on the schematic alone, for the results table |
+| `make overload-sweep` | Recovery after 1 to 100 times full scale of both signs at tt on the drawn core (the overload bench); results in doc/overload.csv |
 
 The CSA core is drawn (doc/csa_layout.md) and signed off alone by signoff/csa.toml: DRC,
-LVS, extraction and its step per fC on the extracted core. The channel's rows still
-simulate the csa schematic, because with the extracted core the operating point at high
-gain lands in the hold loop's second, railed DC state (signoff/pending).
+LVS, extraction and its step per fC on the extracted core. Every row of the channel
+simulates that extracted core, with the other blocks as schematics. The channel runs with
+a gmin of 1e-14 S, because the extracted held mirror is 100 devices and the default gmin
+across their drain junctions would sink more from the input than the discharge path carries
+at high gain.
 
 ## Ports
 
@@ -157,25 +172,33 @@ gain lands in the hold loop's second, railed DC state (signoff/pending).
 | csa_loop, shaper_loop | none, Tian's loop break | pm_deg | csa_pm, shaper_pm |
 | power | none, idle | power_uw | power |
 | repeat | exact pulses, full scale, 1 ms apart | repeat_ratio, spur_mv | repeat, quiet |
-| toggle | exact 20 fC pulse 1 ms after hg changes, 0, 1 and 10 nA | toggle_ratio | toggle |
+| toggle | exact 20 fC pulse 1 ms after hg changes, 0, 1 and 10 nA | toggle_ratio | toggle, toggle_1n |
+| escape | none until a full-scale exact pulse at 200 ms, from hold at 0 V and the CSA output at vdd (`.ic`), 0 and 10 nA | settle_ms | escape |
+| overload | exact pulse of ten times full scale of either sign, then a full-scale one, 0 and 10 nA | recover_ms | overload |
 | model (command, benches/model.py) | exact 1 ns pulse, full scale | peak_error_pct, with the fitted parameters and the model's peaking time and noise | model |
 | step (signoff/csa.toml) | exact pulse into the drawn core, loaded by the shaper, 1 nA | csa_gain_mv_fc | csa_gain |
 
 shift_mv is printed only while the CSA output is inside its band (0.85 V up to VDD - 0.35 V)
 and the full-scale peak with leakage is within 10% of the one without, so a railed CSA
 fails the baseline row. settle_ms is the time until the CSA output is within 10 mV and out
-within 5 mV of the levels at the flat end of a 600 ms record. spur_mv is the largest
+within 5 mV of the levels at the flat end of a 200 ms record. spur_mv is the largest
 excursion of out from its baseline between two hits, from 20 us after the first peak, and
-csa_overshoot_pct the overshoot of the CSA output's return after 4 fC. The rows csa_dc,
-csa_headroom, peak_ratio, csa_decay, overshoot, startup_leak, repeat, quiet and toggle are
-our own, in signoff/channel.toml, and csa_gain is in signoff/csa.toml.
+csa_overshoot_pct the overshoot of the CSA output's return after 4 fC. recover_ms is the
+time after an overload from which the CSA output stays within 10 mV of its idle level and
+out within 5 mV of its baseline, and the overload bench fails when a full-scale pulse at
+12 ms is not within 10% of the same pulse without the overload. The rows csa_dc,
+csa_headroom, peak_ratio, csa_decay, overshoot, startup_leak, repeat, quiet, toggle,
+toggle_1n, escape and overload are our own, in signoff/channel.toml, and csa_gain is in
+signoff/csa.toml.
 
-Three faults are planted. tests/faults/weak_feedback.patch builds the held mirror with a
-gain of 20 (in the schematic and the layout) and must fail the baseline row.
+Three faults are planted. tests/faults/weak_feedback.patch makes the held mirror's source
+line ten times too long, so the mirror can sink only a few nA, and must fail the baseline
+row.
 tests/faults/short_low_gain_bank.patch builds the 400 fF bank from three units, which moves
 the model bench's low-gain charge gain by a quarter and must fail function_typical.
-tests/faults/diode_source_to_ground.patch draws the held diode's source strap to vss
-instead of the source line and must fail LVS of the drawn core.
+tests/faults/mirror_row_source_to_vss.patch draws the sources of one row of the held
+mirror (10 of its 100 fingers) to vss instead of the source line and must fail LVS of the
+drawn core.
 
 ## Production trim
 

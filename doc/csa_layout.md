@@ -30,13 +30,18 @@ in one place:
 
 | Row | Contents |
 |---|---|
-| bleed | sub mirror, rail sink, the gated bleed on hold_store (bleed, bleed_gate, five limiters), the gated boost (boost_switch, boost_gate, boost_sink) |
-| pair | pair_in (1 um) between pair_out and pair_sub (0.5 um each), a dummy at each end, all in wells on ktail; rail sense in its own well on out; boost diode and boost; the fast hold drive (fast_out and fast_ref in wells on fast_common, fast_switch, fast_tail, fast_diode, fast_sink, fast_off) |
-| window | timer sink and diode, hg timer source and reset, the two fresh inverters, the window_b and hg_window_b gates and the hg_window inverter |
-| power-on stack (four rows) | the 48 sources of 1 x 20 um, twelve to a row, joined drain to source on metal1 beside each device; the rows meet on trunks |
-| zero | the zero resistor (0.35 x 4300 um) as 100 series segments of 43 um |
-| mirror (nine rows) | 100 fingers of 1 um, eleven to a row, the diode in the middle of the fifth row |
-| MIM (two rows) | C_K as 36 units of 30 x 30 um in columns of three to vss, the power-on timer's three units, the hg timer's unit and the 25 x 25 um zero bypass |
+| pair | the source fold (xsource, xsource_diode, xfold_mirror, xfold_diode), then the nine pair units of 0.5 x 4 um, ordered out, source, out, source, sub, source, out, source, out, all in wells on ktail, then the refill and boost devices, also on ktail, and the fast pair; every device on ktail, out_shifted, vrefk and source_fold sits in this one row, so each of those nets is a single track |
+| sub mirror | four sub_mirror units with sub_diode in the middle |
+| hold drive | the freeze switch and park device, the rest of the fast hold drive, the bleed with its five limiters as one stack, the boost switch, sink, diode and off device |
+| timers and flags | timer bias, the hg timer's set and sink, rail sense and rail sink, the low sense with its mirror and sink |
+| logic | the window, hg window and bleed gates, railed and the edge inverters |
+| freeze | the freeze timer's set capacitor and sink, the three kick capacitors (5 x 5 um) with their sinks, kick_b, the kick device and the freeze gates |
+| stacks (five rows) | the power-on stack of 24 sinks of 1 x 20 um in two rows, the freeze stack of 32 in three; the rows meet on trunks |
+| mirror (ten rows) | 100 fingers of 1 x 20 um, ten to a row |
+| MIM (two rows) | C_K as 36 units of 30 x 30 um on hold in columns of three to vss, then the power-on timer's three units, the freeze timer's two and the hg timer's one, each with its top plate on vdd |
+
+The hold node is labelled in the top cell although it is no port, so the extracted netlist
+keeps its name and a bench can set it (`.ic v(xdut.xcsa.hold)`).
 
 ## Script
 
@@ -61,9 +66,9 @@ reached through short metal1 stubs.
 
 Magic extracts res_high_po under width-named models (sky130_fd_pr__res_high_po_0p35,
 _2p85), one device per segment, and every finger as its own device; netgen merges them
-before matching. Parallel units are not a free choice for the weak-inversion devices: two
-0.5 um halves of pair_in would carry about 2.5 times the current of the schematic's 1 um
-device, because the models are binned by width, so pair_in is drawn as one device.
+before matching. The held mirror is therefore 100 devices in the extracted netlist, each
+with its own drain junction on in. The channel is simulated with a gmin of 1e-14 S for that
+reason (see the channel's sign-off configuration).
 
 Magic also counts metal4 over a MIM's bottom plate as coupling in addition to the MIM
 itself, about 0.1 fF/um2 (4.8 fF on a 100 fF unit, about 80 fF on each C_K unit). The Cf units are
@@ -71,22 +76,27 @@ drawn with their top contact over 20 % of the plate, which brings this to 1.7 fF
 
 ## Results
 
-Sign-off run `signoff run signoff/csa.toml` on 2026-12-23: DRC clean in KLayout and
-Magic, LVS matched (163 devices, 16 ports), 8.3 pF of extracted wiring capacitance,
-cell 316 x 607 um (191,700 um2). The planted fault diode_source_to_ground is caught by LVS.
-The row simulates the extracted core with csa_bias and bias as schematics and the shaper
-as its load:
+Sign-off run `signoff run signoff/csa.toml` on 2026-12-24: DRC clean in KLayout and
+Magic, LVS matched (469 extracted devices, every finger and resistor segment its own,
+16 ports), 8.9 pF of extracted wiring capacitance, cell 328 x 655 um (214,600 um2). The
+planted fault mirror_row_source_to_vss is caught by LVS. The row simulates the extracted
+core with csa_bias and bias as schematics and the shaper as its load:
 
 | Corner | CSA output step (mV/fC) |
 |---|---|
-| tt | 9.75 |
-| ss_cold | 8.69 |
-| ff_hot | 10.74 |
+| tt | 10.02 |
+| ss_cold | 8.70 |
+| ff_hot | 11.03 |
 
-Cf is drawn as a 90 fF unit because the drawn core adds feedback capacitance that the
-schematic does not hold: about 9 fF between the input side (in, and cf_low_plate, which the
-park device holds on in at high gain) and the output side (out, fb). About 2.6 fF of it lies
-inside the start-up clamp, 1.7 fF inside Cf as Magic counts it, 1.1 fF inside the Cf
-switches, and 3 fF in the wiring. The tracks are ordered so that the input side and the
-output side lie at opposite ends of every band, and neighbouring switches face each other
-with the same net.
+Cf is drawn as an 87 fF unit because the drawn core adds feedback capacitance that the
+schematic does not hold: about 8 fF between the input side (in, and cf_low_plate, which the
+park device holds on in at high gain) and the output side (out, fb), found by removing the
+extracted capacitors net by net in the channel's pulse deck at tt. The tracks are ordered so
+that the input side and the output side lie at opposite ends of every band, and neighbouring
+switches face each other with the same net.
+
+The feedback pair's nodes carry sub-nA currents, so their wiring sets poles of the slow loop.
+On the extracted core ktail holds about 83 fF of wiring and well capacitance, and the 4 fC
+decay at high gain and 10 nA overshoots 14% at ss_cold and ff_hot, against 5% on the
+schematic (`signoff sim signoff/channel.toml leakage --at hg=1`, 2026-12-24). The pair row
+therefore has no dummies, and the refill and boost devices sit right beside the pair units.

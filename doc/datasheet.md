@@ -8,7 +8,16 @@ shaper then gives a unipolar pulse on a baseline of about 0.42 V, 0.8 V high at 
 bits, and one measured pulse picks the code that puts the peaking time at 1.00 us.
 
 Every figure below names the run that made it and whether it comes from the schematic
-(transistors with estimated wire loads), the extracted CSA core, or the Verilog-A model.
+(transistors without wire loads, with the csa schematic's Cf at the drawn 87 fF), the extracted
+CSA core, or the Verilog-A model.
+
+The leakage feedback was rebuilt, and the channel's rows moved onto the extracted core, on
+2026-12-24. The results table, the production trim's figures on the transistors, the noise
+section, the overload section and the layout come from runs of the rebuilt channel. The
+charge gain, rates and power by block are from `make characterise` on the rebuilt schematic.
+The model's sweep and the supply section come from `make sweep` and `make supply-step` on
+the earlier discharge path (at commit d425123 or before) and were not run again.
+
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -20
 and 85 C, poly and MIM high), ff_cold and ff_hot (1.9 V, -20 and 85 C, poly and MIM low).
 
@@ -30,11 +39,13 @@ The CSA output sits at 1.0 to 1.5 V over the corners (leakage bench, csa_dc row)
 
 ## Operation
 
-After the supply comes up, the channel needs up to 81 ms before its output is settled
-(startup and startup_leak rows, worst at ss_cold with 0.1 nA of leakage). A power-on window
-of 50 to 75 ms fills the hold node of the leakage feedback in that time. After hg changes,
-wait 1 ms before the next pulse: the leakage feedback settles to the new gain within that
-window (toggle row). The trim bits are static and are loaded together with hg.
+After the supply comes up, the channel needs up to 56 ms before its output is settled
+(startup and startup_leak rows, worst at ff_hot with 10 nA of leakage). A power-on window
+of about 60 ms runs a fast drive that fills the hold node of the leakage feedback in that
+time, and the same window opens again when the CSA output is still out of range 50 ms after
+it left its band. After hg changes, wait 1 ms before the next pulse: the leakage feedback
+settles to the new gain within that window (toggle row). The trim bits are static and are
+loaded together with hg.
 
 The injection needs the strobe to stay high until the record ends, because its falling
 edge injects the opposite charge and drives the CSA output up (see Rates).
@@ -106,16 +117,17 @@ The model's table at every corner is in doc/model_trim_table.csv and doc/model_s
 
 ![Peaking time against trim code, model at every corner](trim_table.png)
 
-On the transistors the trim lands at 0.965 to 1.020 us at Cd = 4 pF, both gains, every
-corner, with 10 mismatch samples a corner (tp_hg and tp_lg rows). The codes it picks at
-tt, ss_cold, ss_hot, ff_cold and ff_hot are 6, 3, 1, 12 and 9 at high gain and 7, 3, 2, 13
-and 10 at low gain (`make characterise`, doc/charge_gain.csv).
+On the transistors the trim lands at 0.964 to 1.022 us at Cd = 4 pF, both gains, every
+corner, with 10 mismatch samples a corner (tp_hg and tp_lg rows, extracted core). The codes
+it picks at tt, ss_cold, ss_hot, ff_cold and ff_hot are 6, 3, 1, 11 and 9 at high gain and
+6, 3, 2, 12 and 10 at low gain (trim bench, `signoff sim signoff/channel.toml trim`,
+extracted core, 2026-12-24).
 
 The trim covers:
 
 - Cd from 0.5 to 20 pF at tt. The code falls from 7 at 0.5 pF to 2 at 20 pF, and the
-  trimmed peaking time stays within 0.979 to 1.017 us at high gain (`make enc-sweep`,
-  doc/enc_cd.csv). At 20 pF and low gain, tt picks code 4 (1.039 us).
+  trimmed peaking time stays within 0.988 to 1.017 us at high gain (`make enc-sweep`,
+  schematic, doc/enc_cd.csv). At 20 pF and low gain, tt picks code 4 (1.034 us).
 - Every sign-off corner at 4 pF, and the crossings of doc/crossings.md at 4 pF (0.970 to
   1.009 us with mismatch at the two trim ends).
 - At 20 pF it runs out of range at the slow crossing (ff with high passives at 85 C):
@@ -126,30 +138,29 @@ The trim covers:
 ## Charge gain
 
 From an exact 1 ns current pulse in the detector model at Cd = 4 pF, the CSA step taken
-0.3 us after the charge, and the peak of out (`make characterise`, schematic,
+0.3 us after the charge, and the peak of out (`make characterise`, schematic, 2026-12-24,
 doc/charge_gain.csv). The charge is 20 fC at high gain and 100 fC at low gain, and the
 code is the one the trim picks at that corner.
 
 | Corner | High gain, CSA (mV/fC) | High gain, out (mV/fC) | Low gain, CSA (mV/fC) | Low gain, out (mV/fC) |
 |---|---|---|---|---|
-| tt | 10.20 | 21.42 | 2.011 | 4.142 |
-| ss_cold | 8.88 | 18.53 | 1.757 | 3.595 |
-| ss_hot | 8.86 | 18.19 | 1.753 | 3.536 |
-| ff_cold | 11.75 | 24.55 | 2.325 | 4.759 |
-| ff_hot | 11.12 | 23.32 | 2.289 | 4.661 |
+| tt | 10.46 | 21.76 | 2.017 | 4.139 |
+| ss_cold | 9.08 | 18.78 | 1.760 | 3.583 |
+| ss_hot | 9.10 | 18.51 | 1.759 | 3.540 |
+| ff_cold | 12.01 | 24.80 | 2.326 | 4.741 |
+| ff_hot | 11.46 | 23.81 | 2.298 | 4.661 |
 
 The gain follows the MIM corner of Cf, -13% at ss and +15% at ff around tt, which the
-injection's Cinj shares, so the function rows (through the injection) stay inside
-0.80 to 0.86 V. The CSA step is 10% below 1/Cf at high gain 0.3 us after the charge,
-because the shaper's input takes a share of the step while its coupling capacitor
-charges (the model's loss term, below). The drawn core alone gives 8.7 to 10.7 mV/fC
-(signoff/csa.toml, extracted).
+injection's Cinj shares, so the function rows (through the injection) stay inside their
+window. These are schematic figures, whose Cf is the drawn 87 fF without the 8 fF that the
+drawn core adds beside it, so they are about 10% above the drawn core's. The drawn core
+alone gives 8.7 to 11.0 mV/fC at high gain (signoff/csa.toml, extracted, 2026-12-24).
 
 ![Full-scale pulses over the corners, trimmed code](pulses.png)
 
 ## Linearity
 
-On the transistors, the inl row (six charges a gain, every corner) is at most 0.79% of
+On the transistors, the inl row (six charges a gain, every corner, extracted core) is at most 0.35% of
 full scale. The model's sweep (`make sweep`, 41 charges a gain, 4 to 40 fC at high gain
 and 4 to 208 fC at low gain, Cd = 4 pF, default code) gives:
 
@@ -177,38 +188,42 @@ quadrature:
 
 | Cd (pF) | Code | ENC (e) | Input white | Input 1/f | Leakage feedback | Rest of CSA | Shaper | Bias |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 | 7 | 118 | 41 | 18 | 40 | 53 | 86 | 12 |
-| 1 | 7 | 127 | 49 | 21 | 40 | 63 | 86 | 12 |
-| 2 | 6 | 148 | 67 | 29 | 40 | 86 | 87 | 13 |
-| 4 | 6 | 194 | 99 | 43 | 41 | 128 | 88 | 16 |
-| 7 | 5 | 271 | 148 | 65 | 42 | 192 | 91 | 21 |
-| 10 | 4 | 351 | 198 | 87 | 44 | 255 | 95 | 26 |
-| 15 | 3 | 484 | 278 | 123 | 48 | 359 | 100 | 35 |
-| 20 | 2 | 619 | 358 | 158 | 54 | 462 | 107 | 45 |
+| 0.5 | 7 | 140 | 41 | 18 | 87 | 53 | 84 | 12 |
+| 1 | 7 | 148 | 49 | 21 | 88 | 64 | 84 | 12 |
+| 2 | 7 | 166 | 65 | 29 | 88 | 85 | 85 | 13 |
+| 4 | 6 | 209 | 99 | 44 | 87 | 128 | 87 | 15 |
+| 7 | 5 | 282 | 149 | 66 | 86 | 193 | 90 | 19 |
+| 10 | 4 | 360 | 199 | 87 | 86 | 257 | 93 | 24 |
+| 15 | 3 | 492 | 279 | 123 | 87 | 361 | 98 | 33 |
+| 20 | 2 | 626 | 359 | 159 | 90 | 465 | 106 | 43 |
 
 The rest of the CSA is mostly the folding sink and its 1 kOhm degeneration, and the load's
-degeneration (doc/enc_devices.csv). At low gain and tt the ENC is 508 e at 4 pF and 798 e
-at 20 pF, most of it from the shaper, which sees a five times smaller signal.
+degeneration (doc/enc_devices.csv). The leakage feedback adds about 87 e at 4 pF with no
+leakage, most of it from the 15 MOhm source line of the held mirror (60 e) and the source
+branch's fold mirror (30 to 36 e for each of its devices). At low gain and tt the ENC is
+534 e at 4 pF and 814 e at 20 pF, most of it from the shaper, which sees a five
+times smaller signal. These figures are from the schematic, which holds no wiring; the
+extracted core's ENC at 4 pF is in the results table.
 
 ![ENC against Cd with its breakdown](enc_cd.png)
 
 With 10 nA of detector leakage the held mirror carries the leakage, and its noise is in
 `.noise`. The detector's own shot noise is added on top in quadrature, from
 ENC^2 = (e^2 / 8) 2 q I tau / q^2 for a CR-RC with tau the trimmed peaking time (341 e at
-10 nA and 1 us). Cd = 4 pF, high gain, `make enc-sweep`:
+10 nA and 1 us). Cd = 4 pF, high gain, `make enc-sweep` (schematic, 2026-12-24):
 
 | Corner | ENC at 0 nA (e) | .noise at 10 nA (e) | of which the feedback (e) | Detector shot (e) | Total at 10 nA (e) |
 |---|---|---|---|---|---|
-| tt | 194 | 593 | 562 | 341 | 684 |
-| ss_cold | 166 | 586 | 562 | 342 | 678 |
-| ss_hot | 219 | 590 | 549 | 337 | 679 |
-| ff_cold | 180 | 590 | 563 | 340 | 680 |
-| ff_hot | 243 | 615 | 566 | 336 | 701 |
+| tt | 209 | 631 | 602 | 340 | 717 |
+| ss_cold | 182 | 623 | 601 | 340 | 710 |
+| ss_hot | 229 | 628 | 590 | 335 | 711 |
+| ff_cold | 196 | 626 | 601 | 339 | 712 |
+| ff_hot | 255 | 656 | 612 | 341 | 740 |
 
-The held mirror adds about 556 e at 10 nA, which is more than the 340 e of a plain 2qI at
-that current. Simulated alone at tt and 10 nA, the kit's model of the mirror device gives
-1.8 times 2qI. The rest has not been traced (signoff/pending, held_mirror_noise). The enc
-row is at zero leakage and is met at every corner.
+At 10 nA the leakage feedback adds 590 to 612 e, against the 340 e of a plain 2qI at that
+current. The kit's model of the mirror device alone gives 1.64 times 2qI with its source
+grounded, and the rest is not traced (signoff/pending, held_mirror_noise). The enc row is at
+zero leakage and is met at every corner.
 
 ## Supply
 
@@ -264,39 +279,60 @@ So a supply step of up to full-scale charge triggers nothing beyond its own char
 overload of a few times full scale at 20 pF can leave a small late bump that a low
 threshold would count (signoff/pending, supply_step_overload).
 
+## Overload
+
+While the CSA output is out of its linear range the hold node of the leakage feedback is
+frozen, so an overload does not wind the feedback up. The table gives the time from an exact
+1 ns charge until the CSA output is back within 10 mV and out within 5 mV of their idle
+levels, at tt without leakage (`make overload-sweep`, extracted core, 2026-12-24,
+doc/overload.csv). Full scale is 40 fC at high gain and 208 fC at low gain.
+
+| Charge (times full scale) | High gain, hit sign (ms) | High gain, opposite sign (ms) | Low gain, hit sign (ms) | Low gain, opposite sign (ms) |
+|---|---|---|---|---|
+| 1 | 0.5 | 0.5 | 0.4 | 0.6 |
+| 3 | 1.2 | 1.3 | 2.0 | 1.4 |
+| 10 | 3.5 | 2.6 | 4.5 | 2.0 |
+| 30 | 10.1 | 3.5 | 7.9 | 2.0 |
+| 100 | 23.9 | 3.5 | 7.9 | 2.0 |
+
+A charge of the hit's sign rails the CSA output low, and the time grows with the charge,
+to 24 ms for 100 times full scale at high gain. A charge of the other sign rails it high and
+is cleared in at most 3.5 ms. In every run a full-scale pulse 60 ms after the overload
+peaks within 10% of its normal height. The overload row of the results table covers ten times
+full scale of both signs at both gains, 0 and 10 nA and every corner.
+
 ## Rates
 
-A full-scale hit discharges through the leakage feedback at about I_K, so the CSA output
-needs about 1 ms to return. Trains of six full-scale exact pulses from an idle channel at
-tt (`make characterise`, doc/rates.csv) keep every peak within 1% and the baseline within
-10 mV at 1 kHz, at both gains. At 2 kHz the CSA output sits 0.13 to 0.16 V below its idle
-level between hits and the peaks fall by 3.5% (high gain) and 1.1% (low gain). The
-shaper's own tail is within 1% and 10 mV 6.3 us after a hit, so pile-up would allow about
-160 kHz. The largest full-scale hit rate is therefore 1 kHz at both gains.
+A full-scale hit discharges through the leakage feedback at about I_K. Trains of six
+full-scale exact pulses from an idle channel at tt (`make characterise`, schematic,
+2026-12-24, doc/rates.csv) keep every peak within 0.1% and the baseline within 1 mV at
+2 kHz, at both gains. At 5 kHz the CSA output falls out of its band between hits (0.47 V at
+high gain, 0.40 V at low gain) and the peaks fall by 66% and 56%. The shaper's own tail is
+within 1% and 10 mV 6.3 us after a hit, so pile-up would allow about 160 kHz. The largest
+full-scale hit rate is therefore 2 kHz at both gains.
 
 The test pulse is limited by the strobe's falling edge, which injects the opposite
-charge. With the strobe high for 10 us, the next rising edge must wait 100 us at high gain
-and 20 us at low gain for a peak within 1%, so test pulses can repeat at 9.1 kHz (high
-gain) and 33 kHz (low gain). With the strobe high for 1 ms the falling edge rails the CSA
-output at 1.64 V, and the next pulse must wait 0.5 ms (high gain) or 1 ms (low gain), which
-allows 0.67 and 0.5 kHz. These trains are short and start from an idle channel, so a rate
-held for tens of milliseconds is not covered.
+charge. With the strobe high for 10 us, the next rising edge must wait 10 us at both gains
+for a peak within 1%, so test pulses can repeat at 50 kHz. With the strobe high for 1 ms the
+falling edge rails the CSA output at 1.64 V (high gain) and 1.68 V (low gain), and the next
+pulse must wait 200 us, which allows 0.83 kHz. These trains are short and start from an
+idle channel, so a rate held for tens of milliseconds is not covered.
 
 ## Power
 
 Idle supply current by block, from a transient average of a bench that feeds each block's
-vdd through its own source (`make characterise`, schematic, doc/power_blocks.csv). The sum
+vdd through its own source (`make characterise`, schematic, 2026-12-24, doc/power_blocks.csv). The sum
 equals the power bench's figure.
 
 | Block | tt (uA) | ff_hot (uA) |
 |---|---|---|
-| csa | 128.2 | 127.5 |
+| csa | 128.2 | 127.8 |
 | csa_bias | 32.5 | 33.0 |
 | bias | 1.0 | 1.2 |
 | shaper | 24.1 | 24.5 |
 | inject | 0.0 | 0.0 |
 | reference (ibias) | 10.0 | 10.0 |
-| Total | 195.8 (352 uW) | 196.2 (373 uW) |
+| Total | 195.8 (352 uW) | 196.5 (373 uW) |
 
 ## Model
 

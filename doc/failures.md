@@ -17,9 +17,16 @@ baseline follows too.
 ## Filter resistor on vref
 
 A res_high_po large enough to put the vref filter under 1 kHz with a MIM capacitor of
-a few pF would be millimetres long. The filter resistor is a weak-inversion NMOS stack
+a few pF would be millimetres long. The first filter resistor was a weak-inversion NMOS stack
 of about 0.9 GOhm biased from the tail chain, with 2.9 pF, for a corner of 50 to 76 Hz.
-Its drawback is slew: vref falls at only about 10 mV/ms after a supply step down.
+Its drawback was slew: vref fell at only about 10 mV/ms after a supply step down. Its worse
+drawback showed with the new discharge path: the stack's gates and inner nodes sit at
+levels that only pA currents set, and gmin stepping of the channel's operating point folded
+there, so that a deck of the channel converged or not with an offset of a few mV on the CSA
+output (scratch operating-point runs over the five corners, both gains and 0 to 10 nA).
+
+Fix: a plain RC, 4 MOhm of res_high_po and five MIM units of 30 x 30 um (about 10 pF), for
+a corner near 4 kHz. Every node of the filter now sits at a level that the divider sets.
 
 ## Sub-nA mirror ratios across widths
 
@@ -214,6 +221,9 @@ at hg = 1 it meets the railed state at both hot corners: at ff_hot the CSA outpu
 prints a baseline shift. The schematic passes both. The hold loop needs a single operating
 point, or the benches a start that reaches the normal one.
 
+Closed by the rebuilt discharge path (One operating point for the discharge path, below): the
+held diode is gone, and the escape row starts the channel from exactly this state.
+
 ## False hit after a full-scale hit
 
 At low gain with 10 nA, the slow loop overshot after a 208 fC hit, the out-high flag fired,
@@ -250,6 +260,9 @@ signoff/channel.toml repeat --schematic`, all corners, 2026-12-23), since the CS
 larger. A third attempt raised the source-line resistor from 30 to 45 MOhm, which slows the
 loop at 10 nA. It gave 15.6 mV at ff_hot, so the dip does not come from the loop's speed, and
 the resistor went back to 30 MOhm. The row stays open with its best figure.
+
+Closed by the rebuilt discharge path, whose source branch is folded from vdd and cannot conduct
+backwards: the quiet row is met at every corner on the extracted core.
 
 ## Empty hold node after power-up
 
@@ -338,6 +351,9 @@ output at their working levels did not change the operating point either, since 
 gmin stepping lands in the same state. The channel's rows are therefore simulated on the csa
 schematic for now, and the drawn core is signed off by its own configuration.
 
+Closed: with the rebuilt discharge path and gmin at 1e-14 S (Junction gmin on the extracted held
+mirror, below) every row of the channel runs on the extracted core.
+
 ## Operating point of the toggle bench at ff_cold with 1 nA
 
 With the toggle row run at 1 nA as well, both ff_cold points at that leakage failed in the
@@ -351,6 +367,8 @@ behaviour, which the powerup bench shows from a real supply ramp. With more gmin
 steps the plain `.op` failed too and fell back to the transient start (CSA output 1.90 V).
 Other options for the tran's own start were not tried. The 1 nA case is now its own row,
 toggle_1n, listed as open, and the toggle row keeps 0 and 10 nA, where it was met before.
+
+Closed by the rebuilt discharge path: toggle_1n is met at every corner on the extracted core.
 
 ## Model peak 2.1% high with a one-pole CSA
 
@@ -387,3 +405,117 @@ scipy's lsim assumes an evenly spaced time grid, and ngspice's records are not e
 first fits solved on the record's own time points and returned a time constant of 23 ns
 for the shaper. The responses are now solved on an even grid and interpolated onto the
 record.
+
+## One operating point for the discharge path
+
+The hold loop had a second DC state (hold near 0 V, the mirror off, the CSA output railed
+high), the pair's common source fell below the input after a hit so that pair_in conducted
+backwards (the quiet miss and a wind-up of the hold node after an overload), and the
+operating point of several decks was found only by gmin or transient stepping. The
+discharge path was rebuilt around a few rules.
+
+- The hold node is a pure integrator on the mirror gate, with no held diode, no zero
+  resistor and no bypass. The pair splits its tail 4:4:1 into an out branch onto the hold
+  node, a source branch and a sub branch that a 1:4 mirror takes back out of the hold node,
+  so the loop balances at equal gates whatever the leakage.
+- The source branch is folded up to a PMOS mirror from vdd, so nothing on in can conduct
+  backwards when the input rises above the tail.
+- While the CSA output is out of range (a rail flag above and a low flag below), the hold
+  node is frozen behind a transmission gate and the pair's side of it is parked at vss.
+  A timer set on each rising edge of that flag ends the freeze after about 50 ms.
+- Every timer node rests at 0 V, with its capacitor returned to vdd, so at DC no window is
+  open and nothing is frozen, and a supply ramp starts every window open.
+- A CSA output still out of range when the freeze ends, or one that leaves either rail
+  afterwards, opens the power-on window again, whose fast hold drive settles the hold node.
+
+Attempts that did not work, each on scratch runs of the escape and overload decks and of
+the operating point over the five corners:
+
+1. A device that held the fast drive's sink off outside the window (fast_rest) made a
+   railed DC state of its own: with the sink held off, the hold node could rest empty.
+   It was removed, and the fast drive's own off device stops the sink.
+2. A first refill acted on the hold node directly from the low flag. It is now a graded
+   copy of the low sense current (up to about 6 nA) into the tail, so a CSA output held low
+   refills the hold node through the out branch, which the freeze cuts off, in milliseconds
+   once the freeze ends, and a full-scale step draws only some tens of pA there.
+3. Without the park device, the pair's side of the open gate rose to ktail and the tail
+   then flowed into the source branch and charged the input against the discharge.
+4. With one kick node for both edges of the range, a swing from one rail to the other
+   brought the two edges together and they cancelled, so the window did not re-open. Escape
+   took 131 ms at ff_cold. Each edge now has a kick node of its own.
+
+With these changes, every row of the channel but the two stretch rows is met on the extracted
+core at every corner (`signoff sim -j 6 signoff/channel.toml` with every bench, 2026-12-24),
+and no operating point falls back to a transient start. Of its 747 operating points, 25 are still found only by true
+gmin stepping after dynamic gmin stepping fails, mostly at ff_cold and ss_cold with 1 or 10 nA
+of leakage (signoff/pending).
+
+## Record steps of the escape and overload benches
+
+With a 10 us step limit, the overload bench at ff_cold, high gain, 10 nA, with a charge of the
+opposite sign never came back: the step across the freeze switching left a charge error on
+the hold node. A 2 us limit removed it. At ngspice's default of ten digits, the escape record
+of 300 ms wrote equal time stamps near its end, which the record check refuses; the bench
+writes 15 digits.
+
+On the extracted core each step costs about three times as much as on the schematic, and the
+channel's rows would have taken some 40 minutes of CI on 8 cores (`signoff sim -j 8
+signoff/channel.toml`, every bench, 2026-12-24). The records now stop where their figures
+end. The repeat and toggle benches take 0.5 us steps with a grid of 10 ns edges for 4 us from
+each pulse. Against the 20 ns records this moved the toggle ratio at tt, high gain, by 0.0002,
+and at tt and ff_hot (high gain, 10 nA) the repeat ratio by under 0.0002 and the spur by up
+to 0.1 mV (scratch runs of the schematic, 2026-12-24). The toggle bench's run with hg held puts its pulse at 20 us,
+since its operating point is already the settled state. The powerup and escape records are
+200 ms, with 50 us steps after the start. The overload record ends with its check pulse at
+12 ms and takes 5 us steps.
+
+## Junction gmin on the extracted held mirror
+
+With the channel's rows on the extracted core, the pulse bench at tt, high gain, no leakage
+settled with the hold node at 0.062 V instead of 0.304 V, the mirror off and the pair 7 mV
+off balance. The extracted held mirror is 100 devices, and ngspice puts gmin (1e-12 S) across
+each drain junction, so 130 pA left the input that way, more than the pair's source branch
+carries at high gain. The schematic's single device of 100 fingers has one junction. The
+channel now runs with gmin = 1e-14 S, where that sink is 13 pA. At 1e-15 S the operating point
+of the overload bench at ff_cold, high gain, 10 nA failed every gmin and source stepping and
+fell back to a transient start that left the CSA output railed (scratch `.op` runs of that deck
+at 1e-12 to 1e-15 S, 2026-12-24).
+
+## Channel charge of the feedback pair
+
+On the extracted core the CSA step was 13% under the schematic's at high gain (9.68 against
+11.20 mV/fC at tt, csa_step bench), and on the schematic itself the step still grew by 10%
+from 1.5 to 5 us after the hit. Removing the extracted parasitic capacitors brought the
+extracted core back to the schematic, and removing them net by net split the loss into the
+coupling from the input to the output side (about 8 fF, which adds to Cf) and the nets of the
+feedback pair. The second part was charge, not gain: after a full-scale hit ktail follows
+out_shifted down by about 0.2 V, the source units of 0.5 x 20 um turn off, and their channel
+charge lifts source_fold from 0.29 to 0.44 V. The fold mirror then sources up to 2.4 nA into
+the input for a few microseconds, about 2 fC of charge that no detector gave, and it grows
+with the amplitude (scratch runs of the pulse deck at tt with the extracted capacitors added
+to the schematic by net, 2026-12-24).
+
+Fix: the nine pair units are 0.5 x 4 um. source_fold then moves by 8 mV and the step stays
+flat after its rise (L = 8 um still gave 0.36 V). With the spike gone, Cf is drawn at 87 fF
+instead of 90 fF, which centres the drawn core's step in its window: 10.02, 8.70 and 11.03 mV/fC
+at tt, ss_cold and ff_hot, against 8.4 to 11.3 (`signoff sim signoff/csa.toml step`,
+2026-12-24).
+
+## Overshoot of the slow loop on the extracted core
+
+With every row on the extracted core, the 4 fC decay at high gain and 10 nA overshot 16.2% at
+ss_cold and 15.8% at ff_hot against 16% (4.7% on the schematic at ss_cold). Removing the extracted
+capacitors net by net in the leakage deck at ss_cold showed that ktail's alone (98 fF of wiring
+and well capacitance) brought it back to 5%. ktail carries a fraction of a nA at high gain, so
+that capacitance puts a pole of the slow loop near its crossover. Attempts, each on the leakage
+bench at ss_cold and ff_hot, high gain, extracted core (2026-12-24):
+
+1. A longer source line. 20 and 25 MOhm gave 15.4 and 14.9% at ss_cold, but at ff_cold, low
+   gain, 10 nA the operating point then failed every gmin and source stepping and fell back to
+   a transient start with the CSA output at 0.82 V. The line stays at 15 MOhm.
+2. A larger C_K. 16 and 32 pF added to the hold node gave 15.3 and 14.7%, for a quarter and a
+   half more MIM area.
+3. Less capacitance on ktail. The pair row lost its two dummies, whose wells and straps were all
+   on ktail, and the refill and boost devices moved next to the pair units, ahead of the fast
+   pair. ktail fell to 83 fF, and the overshoot to 14.3% at ss_cold and ff_hot. This is the
+   drawing now.
