@@ -36,23 +36,22 @@ signed-off corner.
 | inject | pulse, full scale at the default code | peak above baseline |
 | whole channel | trim, at 4 pF and 20 pF, mismatch (10 samples) at both ends of the trim range | picked codes, trimmed peaking time, ENC |
 
-The trim bench runs at every crossing, because it costs only about 12 s of CPU time a corner.
+The trim bench runs at every crossing, although on the extracted core it costs about a minute of CPU time a corner and sample.
 
 ## Results
 
-From `taskset -c 4-5 make crossings` at commit e72b6db on 2026-12-23, on the schematic
-(the CSA as of commit f7b91d1). The whole run took 4 min 24 s on two cores, 8 min 15 s of
-CPU time.
+From `make crossings CROSSING_JOBS=4` at commit 98714f0 on 2026-12-24, on the extracted CSA
+core with the other blocks as schematics. The whole run took 17 minutes on four cores.
 
 | Crossing | Shaper PM (deg) | CSA PM (deg) | Power (uW) | Baseline (V) | Peak hg, lg (V) | CSA level hg, lg (V) | CSA headroom (V) |
 |---|---|---|---|---|---|---|---|
 | Limit | at least 60 | at least 55 | 500 at tt only | no row | 0.68 to 0.92 | 0.85 to 1.55 | at least 0.35 |
-| ss_cold_fast_rc | 88.1 | 70.6 | 329.5 | 0.396 | 0.726, 0.829 | 1.031, 1.032 | 0.668 |
-| ff_hot_low_supply | 88.7 | 82.1 | 331.7 | 0.393 | 0.720, 0.822 | 1.303, 1.305 | 0.395 |
-| ss_hot_fast_rc | 89.8 | 81.3 | 371.3 | 0.440 | 0.718, 0.823 | 1.406, 1.408 | 0.493 |
-| ss_hot_fast_rc_low_supply | 90.2 | 81.0 | 330.6 | 0.393 | 0.715, 0.822 | 1.207, 1.209 | 0.491 |
-| ff_hot_slow_rc | 84.6 | 83.6 | 376.0 | 0.440 | 0.776, 0.839 | 1.360, 1.361 | 0.539 |
-| ff_hot_slow_rc_low_supply | 84.8 | 83.3 | 334.7 | 0.393 | 0.771, 0.836 | 1.176, 1.178 | 0.523 |
+| ss_cold_fast_rc | 88.0 | 75.1 | 329.2 | 0.397 | 0.738, 0.810 | 1.037, 1.037 | 0.663 |
+| ff_hot_low_supply | 88.6 | 85.0 | 332.6 | 0.397 | 0.725, 0.801 | 1.313, 1.316 | 0.384 |
+| ss_hot_fast_rc | 89.7 | 84.3 | 371.0 | 0.444 | 0.728, 0.804 | 1.413, 1.414 | 0.486 |
+| ss_hot_fast_rc_low_supply | 90.1 | 84.0 | 330.3 | 0.397 | 0.724, 0.803 | 1.214, 1.216 | 0.484 |
+| ff_hot_slow_rc | 84.5 | 85.4 | 377.3 | 0.444 | 0.794, 0.824 | 1.364, 1.368 | 0.532 |
+| ff_hot_slow_rc_low_supply | 84.7 | 85.1 | 335.8 | 0.397 | 0.782, 0.819 | 1.181, 1.185 | 0.515 |
 
 The phase margins are the least over the sweep. The shaper's is at code 15 everywhere, and
 the CSA's at 0.5 pF and low gain. The baseline follows vref, 7/30 of the supply.
@@ -60,27 +59,27 @@ the CSA's at 0.5 pF and low gain. The baseline follows vref, 7/30 of the supply.
 | Crossing | Code hg, lg | tp hg (us) | tp lg (us) | tp at code 6 (us) | ENC 4 pF (e) | ENC 20 pF (e) | tp hg, lg at 20 pF (us) |
 |---|---|---|---|---|---|---|---|
 | Limit | | 0.95 to 1.05 | 0.95 to 1.05 | 0.9 to 1.1, stretch | at most 300 | at most 600, stretch | no row |
-| ss_cold_fast_rc | 14, 15 | 1.008 | 1.000 | 0.749 | 194 | 610 | 0.980, 0.973 |
-| ff_hot_low_supply | 10, 10 | 1.003 | 0.982 | 0.859 | 256 | 795 | 1.003, 1.011 |
-| ss_hot_fast_rc | 11, 12 | 0.978 | 0.991 | 0.812 | 255 | 789 | 0.989, 0.991 |
-| ss_hot_fast_rc_low_supply | 11, 12 | 0.979 | 0.992 | 0.813 | 254 | 782 | 0.989, 0.992 |
-| ff_hot_slow_rc | 0, 1 | 0.972 | 1.005 | 1.322 | 244 | 673 | 1.159, 1.106 |
-| ff_hot_slow_rc_low_supply | 0, 1 | 0.973 | 1.007 | 1.323 | 244 | 670 | 1.159, 1.107 |
+| ss_cold_fast_rc | 13, 15 | 0.989 | 1.000 | 0.764 | 204 | 622 | 0.989, 0.981 |
+| ff_hot_low_supply | 9, 10 | 0.996 | 0.990 | 0.885 | 268 | 808 | 1.018, 0.993 |
+| ss_hot_fast_rc | 10, 12 | 0.975 | 0.999 | 0.838 | 265 | 802 | 1.005, 1.009 |
+| ss_hot_fast_rc_low_supply | 10, 12 | 0.976 | 1.000 | 0.839 | 263 | 795 | 1.004, 1.010 |
+| ff_hot_slow_rc | 0, 1 | 0.991 | 1.011 | 1.345 | 252 | 680 | 1.207, 1.120 |
+| ff_hot_slow_rc_low_supply | 0, 1 | 0.992 | 1.012 | 1.346 | 251 | 676 | 1.207, 1.121 |
 
-With mismatch (10 samples), the trimmed peaking time stays between 0.976 and 1.009 us at
-ss_cold_fast_rc and between 0.970 and 1.009 us at ff_hot_slow_rc, at both gains.
+With mismatch (10 samples), the trimmed peaking time stays between 0.977 and 1.004 us at
+ss_cold_fast_rc and between 0.988 and 1.015 us at ff_hot_slow_rc, at both gains.
 
 ## Misses
 
 These rows are missed at the crossings:
 
-- ENC at 20 pF (stretch), 610 to 795 e against 600 e at every crossing. It is missed at the
+- ENC at 20 pF (stretch), 622 to 808 e against 600 e at every crossing. It is missed at the
   signed-off corners too.
-- Untrimmed peaking time (stretch), 0.749 to 1.323 us against 0.9 to 1.1 us at every crossing.
+- Untrimmed peaking time (stretch), 0.764 to 1.346 us against 0.9 to 1.1 us at every crossing.
   The trim removes it.
 
-At 20 pF and the slow-RC crossings the trim runs out of range. Code 0 leaves 1.159 us at high
-gain and 1.107 us at low gain. No row asks for the peaking time at 20 pF.
+At 20 pF and the slow-RC crossings the trim runs out of range. Code 0 leaves 1.207 us at high
+gain and 1.121 us at low gain. No row asks for the peaking time at 20 pF.
 
 Before the shaper's trim range was widened, the same configuration at commit 74c8d1e
 (`taskset -c 4-5 signoff sim -j 2 crossings/crossings.toml shaper_loop csa_loop power pulse trim`,

@@ -128,10 +128,10 @@ The trim covers:
 - Cd from 0.5 to 20 pF at tt. The code falls from 7 at 0.5 pF to 2 at 20 pF, and the
   trimmed peaking time stays within 0.988 to 1.017 us at high gain (`make enc-sweep`,
   schematic, doc/enc_cd.csv). At 20 pF and low gain, tt picks code 4 (1.034 us).
-- Every sign-off corner at 4 pF, and the crossings of doc/crossings.md at 4 pF (0.970 to
-  1.009 us with mismatch at the two trim ends).
+- Every sign-off corner at 4 pF, and the crossings of doc/crossings.md at 4 pF (0.977 to
+  1.015 us with mismatch at the two trim ends, extracted core).
 - At 20 pF it runs out of range at the slow crossing (ff with high passives at 85 C):
-  code 0 leaves 1.159 us at high gain and 1.107 us at low gain (doc/crossings.md). The
+  code 0 leaves 1.207 us at high gain and 1.121 us at low gain (doc/crossings.md). The
   slow end of the trim therefore covers Cd up to 4 pF at every corner and crossing, and
   up to 20 pF at the sign-off corners.
 
