@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from shaping import WaveformError, inl_percent, measure_pulse, read_wrdata  # noqa: E402
+from shaping import NoPulseError, WaveformError, inl_percent, measure_pulse, read_wrdata  # noqa: E402
 
 ARRIVAL = 1.0e-6
 FULL_SCALE = 0.8
@@ -85,30 +85,38 @@ def linearity(args):
 
 
 def leakage(_args):
+    """A channel that gives no pulse or no CSA step is reported without the figures it lacks, so its rows fail."""
     low, high = csa_band()
     levels = {}
     for level in LEAKAGE_LEVELS:
         wave = record(f"leakage_{level}.txt", ("v(out)", "v(xdut.csa_out)"))
         before = wave["time"] < ARRIVAL
-        levels[level] = (
-            measure_pulse(wave["time"], wave["v(out)"], ARRIVAL),
-            float(np.mean(wave["v(xdut.csa_out)"][before])),
-        )
-    for level, (figures, csa_dc) in levels.items():
-        print(f"# {level}A: baseline {figures.baseline:.5f} V, peak {figures.peak:.5f} V, CSA {csa_dc:.4f} V")
+        csa_dc = float(np.mean(wave["v(xdut.csa_out)"][before]))
+        try:
+            figures = measure_pulse(wave["time"], wave["v(out)"], ARRIVAL)
+        except NoPulseError as error:
+            print(f"# {level}A: {error}")
+            figures = None
+        else:
+            print(f"# {level}A: baseline {figures.baseline:.5f} V, peak {figures.peak:.5f} V, CSA {csa_dc:.4f} V")
+        levels[level] = (figures, csa_dc)
         print(f"csa_dc_v = {csa_dc:.5f}")
         print(f"csa_headroom_v = {float(os.environ['SIGNOFF_VDD']) - csa_dc:.5f}")
 
-    ratio = levels["10n"][0].peak / levels["0n"][0].peak
-    print(f"peak_ratio = {ratio:.5f}")
-    in_band = all(low <= csa_dc <= high for _, csa_dc in levels.values())
-    if not in_band:
-        print(f"# no shift_mv: the CSA output left its band of {low:.2f} to {high:.2f} V")
-    elif not PEAK_WINDOW[0] <= ratio <= PEAK_WINDOW[1]:
-        print("# no shift_mv: the full-scale peak moved by more than 10% with the leakage")
+    without, with_leakage = levels["0n"][0], levels["10n"][0]
+    if without is None:
+        print("# no peak_ratio and no shift_mv: no full-scale pulse without leakage")
     else:
-        shift = abs(levels["10n"][0].baseline - levels["0n"][0].baseline)
-        print(f"shift_mv = {shift * 1e3:.4f}")
+        ratio = 0.0 if with_leakage is None else with_leakage.peak / without.peak
+        print(f"peak_ratio = {ratio:.5f}")
+        in_band = all(low <= csa_dc <= high for _, csa_dc in levels.values())
+        if not in_band:
+            print(f"# no shift_mv: the CSA output left its band of {low:.2f} to {high:.2f} V")
+        elif not PEAK_WINDOW[0] <= ratio <= PEAK_WINDOW[1]:
+            print("# no shift_mv: the full-scale peak moved by more than 10% with the leakage")
+        else:
+            shift = abs(with_leakage.baseline - without.baseline)
+            print(f"shift_mv = {shift * 1e3:.4f}")
 
     for level in LEAKAGE_LEVELS:
         wave = record(f"decay_{level}.txt", ("v(xdut.csa_out)",))
@@ -120,7 +128,8 @@ def leakage(_args):
         excursion = np.abs(signed)
         top = int(np.argmax(excursion))
         if time[top] < ARRIVAL or excursion[top] < 5e-3:
-            raise WaveformError(f"decay_{level}.txt: no CSA step after the pulse")
+            print(f"# {level}A: no csa_decay_us and no csa_overshoot_pct: no CSA step after the 4 fC pulse")
+            continue
         recovered = np.flatnonzero(excursion[top:] < excursion[top] / np.e)
         if recovered.size:
             decay = time[top + recovered[0]] - ARRIVAL

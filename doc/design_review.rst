@@ -233,8 +233,7 @@ Drawn core, overload and noise
 A third reading took the drawn core, the model and the noise, and ran copies of the project
 at tt and the worst corners. Its serious cases all came from the discharge path's DC balance
 resting on pA currents, and the plan's changed leakage-feedback section was read again by
-hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) come with the next part
-of the work.
+hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) are not taken up yet.
 
 .. list-table::
    :header-rows: 1

@@ -52,6 +52,25 @@ def leakage_case(folder, csa_levels=(1.29, 1.23), peaks=(0.76, 0.76), baselines=
         write(folder, f"decay_{level}.txt", {"time": slow, "v(xdut.csa_out)": 1.29 + np.where(late >= 0, swing, 0.0)})
 
 
+def test_dead_channel_with_leakage_gives_failing_figures_not_an_error(tmp_path):
+    leakage_case(tmp_path, csa_levels=(1.29, 0.05), peaks=(0.76, 0.0))
+    slow = np.linspace(0, 2e-3, 4001)
+    write(tmp_path, "decay_10n.txt", {"time": slow, "v(xdut.csa_out)": np.full_like(slow, 0.05)})
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert figures["peak_ratio"] == [0.0]
+    assert "shift_mv" not in figures
+    assert len(figures["csa_decay_us"]) == 1
+
+
+def test_garbled_leakage_record_still_fails(tmp_path):
+    leakage_case(tmp_path)
+    (tmp_path / "leakage_10n.txt").write_text("time v(out) v(xdut.csa_out)\n0 0.4 nonsense\n")
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code != 0
+    assert "shift_mv" not in figures
+
+
 def test_leakage_figures(tmp_path):
     leakage_case(tmp_path)
     code, figures, _ = run(tmp_path, "leakage")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .waveform import WaveformError, checked_record
+from .waveform import NoPulseError, WaveformError, checked_record
 
 # A record counts as truncated unless it falls this far below its peak afterwards
 MIN_FALL = 0.02
@@ -39,7 +39,7 @@ def measure_pulse(time, value, arrival, min_peak=1e-3):
     top = int(np.argmax(signal))
     largest = float(signal[top])
     if largest < min_peak:
-        raise WaveformError(
+        raise NoPulseError(
             f"no positive pulse: largest excursion {largest:.3g} V is under {min_peak:g} V"
         )
     if top == signal.size - 1 or np.min(signal[top:]) > (1 - MIN_FALL) * largest:

@@ -9,6 +9,10 @@ class WaveformError(ValueError):
     """A waveform or figure set that cannot be measured."""
 
 
+class NoPulseError(WaveformError):
+    """A well-formed record in which no pulse rises above the threshold."""
+
+
 def checked_record(time, value, least=1):
     """Time and value as float arrays of one record, or a WaveformError."""
     time = np.asarray(time, dtype=float)

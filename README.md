@@ -192,8 +192,8 @@ toggle_1n, escape and overload are our own, in signoff/channel.toml, and csa_gai
 signoff/csa.toml.
 
 Three faults are planted. tests/faults/weak_feedback.patch makes the held mirror's source
-line ten times too long, so the mirror can sink only a few nA, and must fail the baseline
-row.
+line ten times too long, so the mirror can sink only a few nA, and must fail the
+peak_ratio row (the baseline row then prints no shift).
 tests/faults/short_low_gain_bank.patch builds the 400 fF bank from three units, which moves
 the model bench's low-gain charge gain by a quarter and must fail function_typical.
 tests/faults/mirror_row_source_to_vss.patch draws the sources of one row of the held
