@@ -63,6 +63,17 @@ def test_dead_channel_with_leakage_gives_failing_figures_not_an_error(tmp_path):
     assert len(figures["csa_decay_us"]) == 1
 
 
+def test_unfinished_pulse_with_leakage_gives_a_failing_ratio(tmp_path):
+    leakage_case(tmp_path)
+    time = np.linspace(0, 5e-6, 2501)
+    rising = 0.418 + np.clip(time - 1e-6, 0, None) * 2e4
+    write(tmp_path, "leakage_10n.txt", {"time": time, "v(out)": rising, "v(xdut.csa_out)": np.full_like(time, 1.7)})
+    code, figures, _ = run(tmp_path, "leakage")
+    assert code == 0
+    assert figures["peak_ratio"] == [0.0]
+    assert "shift_mv" not in figures
+
+
 def test_garbled_leakage_record_still_fails(tmp_path):
     leakage_case(tmp_path)
     (tmp_path / "leakage_10n.txt").write_text("time v(out) v(xdut.csa_out)\n0 0.4 nonsense\n")

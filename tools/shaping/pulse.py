@@ -43,7 +43,7 @@ def measure_pulse(time, value, arrival, min_peak=1e-3):
             f"no positive pulse: largest excursion {largest:.3g} V is under {min_peak:g} V"
         )
     if top == signal.size - 1 or np.min(signal[top:]) > (1 - MIN_FALL) * largest:
-        raise WaveformError("record ends before the pulse has passed its peak")
+        raise NoPulseError("record ends before the pulse has passed its peak")
 
     peak_time, peak = _vertex(time[after], signal, top)
     return PulseFigures(

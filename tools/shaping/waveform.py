@@ -10,7 +10,7 @@ class WaveformError(ValueError):
 
 
 class NoPulseError(WaveformError):
-    """A well-formed record in which no pulse rises above the threshold."""
+    """A well-formed record that holds no complete pulse."""
 
 
 def checked_record(time, value, least=1):

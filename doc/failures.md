@@ -519,3 +519,17 @@ bench at ss_cold and ff_hot, high gain, extracted core (2026-12-24):
    on ktail, and the refill and boost devices moved next to the pair units, ahead of the fast
    pair. ktail fell to 83 fF, and the overshoot to 14.3% at ss_cold and ff_hot. This is the
    drawing now.
+
+## Planted weak feedback after the rebuild
+
+The old weak_feedback fault built the held mirror with 20 fingers instead of 100. With the hold
+node a pure integrator, a narrower mirror only needs a higher gate voltage, so the fault now
+makes the mirror's source line ten times too long, which leaves the mirror a few nA at most.
+In the clean-clone CI run of 81de60f the faults check still failed: with 10 nA the patched
+channel gave no pulse at all, the leakage post stopped on "no positive pulse", and the
+sign-off counted the baseline row as an error rather than a miss. The post now reports a
+channel without a pulse as a peak ratio of zero, leaves out the baseline shift and the decay
+it cannot measure, and the fault is judged on the peak_ratio row. The next clean-clone run (of
+f68fdb1) failed the same way at ff_cold, high gain, where the patched output was still rising
+at the record's end. An unfinished pulse now counts as no pulse too, and every one of the ten
+patched runs of that CI run, posted again, gives a peak ratio of 0 to 0.008 against 0.9.
