@@ -8,9 +8,11 @@ CHARACTERISE_JOBS ?= 2
 SUPPLY_JOBS ?= 2
 SUPPLY_CORNERS ?= tt,ss_cold,ff_hot
 OVERLOAD_JOBS ?= 4
+BURST_JOBS ?= 4
+BURST_DELAYS := 1e-4,2e-4,3e-4,5e-4,7e-4,1e-3,1.5e-3,2e-3,3e-3,5e-3,7e-3,1e-2,1.5e-2,2e-2,3e-2,4e-2
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise supply-step overload-sweep
+.PHONY: test sim deps unit table enc-schematic crossings layout plot model sweep enc-sweep characterise supply-step overload-sweep burst gain-switch
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -64,6 +66,7 @@ sweep: deps model
 # ENC against Cd, its breakdown by block and ENC with leakage, outside CI; tables and plot in doc/
 enc-sweep: deps
 	$(PYTHON) tools/enc_sweep.py -j $(ENC_SWEEP_JOBS)
+	$(PYTHON) datasheet/noise_trace.py build/enc_sweep/leakage doc/enc_feedback.csv
 
 # datasheet runs on the schematic, outside CI: charge gain, full-scale pulses, power by block, rates; results in doc/
 characterise: deps
@@ -93,3 +96,18 @@ overload-sweep: deps model layout
 		--at times=1,3,10,30,100 --at check_at=60e-3 --out build/overload > build/overload.log 2>&1; \
 		cat build/overload.log
 	$(PYTHON) datasheet/overload.py build/overload.log doc/overload.csv
+
+# blind time after ten full-scale hits 50 and 100 us apart, one check pulse a delay later, at tt on the drawn core
+burst: deps layout
+	mkdir -p build
+	signoff sim -j $(BURST_JOBS) datasheet/recovery.toml burst --corner tt --at hg=0,1 --at leak=0,1e-8 \
+		--at spacing=50e-6,100e-6 --at delay=$(BURST_DELAYS) --out build/burst > build/burst.log 2>&1; \
+		cat build/burst.log
+	$(PYTHON) datasheet/recovery.py burst_table build/burst.log doc/burst.csv doc/burst_blind.csv
+
+# the CSA output's return after hg falls at zero leakage, and pulses 1 ms later, at tt on the drawn core
+gain-switch: deps layout
+	mkdir -p build
+	signoff sim datasheet/recovery.toml gain_switch --corner tt --at leak=0 --out build/gain_switch \
+		> build/gain_switch.log 2>&1; cat build/gain_switch.log
+	$(PYTHON) datasheet/recovery.py switch_table build/gain_switch.log doc/gain_switch.csv

@@ -6,9 +6,9 @@
 
 * the core with its own bias and the shaper as its load, at the default code (6)
 xcsa in csa_out csa_out hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd 0 csa
++ out_shifted hold_ground hold_base vdd 0 csa
 xcsa_bias csa_out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd 0 csa_bias
++ out_shifted hold_ground hold_base vdd 0 csa_bias
 xbias ibias hg icsa ishaper ktail vref vdd 0 bias
 xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd 0 shaper
 cload out 0 1p

@@ -13,6 +13,7 @@ vstrobe strobe_level 0 pwl(0 0 1u 0 1.002u 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out)
 
 * full-scale pulse from a settled operating point

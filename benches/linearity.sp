@@ -15,6 +15,7 @@ vstrobe strobe_level 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(charge_tag)
 * a name ending in $index.txt would read as the variable index.txt
 set ext = .txt

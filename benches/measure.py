@@ -22,6 +22,13 @@ HELD_ARRIVAL = 20e-6
 SPUR_DELAY = 20e-6
 ESCAPE_PULSE = 200e-3
 OVERLOAD_ARRIVAL = 50e-6
+DIRECTION_SPAN = 20e-6
+QUIET_WINDOW = 5e-3
+
+# leakage step: the CSA output's own excursion after each pulse, and the record taken round a pulse
+PULSE_SETTLE = 1e-3
+PULSE_BEFORE = 100e-6
+PULSE_AFTER = 50e-6
 
 # power-up: settled within these windows, and the record's last fifth flat to a fifth of them
 CSA_SETTLE = 10e-3
@@ -189,13 +196,25 @@ def overload(_args):
     csa_idle, out_idle = float(np.mean(csa[idle])), float(np.mean(out[idle]))
     check_at = check_time()
     after = (time >= OVERLOAD_ARRIVAL) & (time < check_at)
-    if np.max(np.abs(csa[after] - csa_idle)) < 10 * CSA_SETTLE:
+    if not np.any(np.abs(csa[after] - csa_idle) >= 10 * CSA_SETTLE):
         raise WaveformError("overload.txt: the CSA output never left its idle level")
+
+    # 100 times full scale at low gain pulls in volts away faster than the loop answers, and the
+    # CSA output follows it through Cf for some 0.1 us, so the direction is that of the mean swing
+    sign = overload_sign()
+    early = after & (time < OVERLOAD_ARRIVAL + DIRECTION_SPAN)
+    if np.count_nonzero(early) < 2:
+        raise WaveformError("overload.txt: fewer than two samples just after the charge")
+    offset = csa[early] - csa_idle
+    swing = float(np.sum(np.diff(time[early]) * (offset[1:] + offset[:-1])))
+    if np.sign(swing) != -sign:
+        raise WaveformError(f"overload.txt: the CSA output moved the wrong way for an overload of sign {sign:+d}")
     back = settle_time(time[after], (csa[after], out[after]), (csa_idle, out_idle), (CSA_SETTLE, OUT_SETTLE))
     print(f"# idle levels: out {out_idle:.5f} V, CSA {csa_idle:.4f} V; before the check pulse out {out[after][-1]:.5f} V, CSA {csa[after][-1]:.4f} V")
     if back >= time[after][-1]:
         print("# not back before the check pulse")
     print(f"recover_ms = {(back - OVERLOAD_ARRIVAL) * 1e3:.4f}")
+    quiet_figure(time[after], out[after] - out_idle, sign)
     pulse = _window(wave, check_at - 50e-6)
     check = measure_pulse(pulse["time"], pulse["v(out)"], check_at).peak
     reference = record("reference.txt", ("v(out)", "v(xdut.csa_out)"))
@@ -204,6 +223,29 @@ def overload(_args):
     low, high = PEAK_WINDOW
     if not low <= check / normal <= high:
         raise WaveformError(f"overload.txt: the full-scale peak after the overload is {check / normal:.3f} of normal")
+
+
+def quiet_figure(time, rise, sign):
+    """Prints quiet_mv, the largest rise of out above its idle level between the overload and the check pulse.
+
+    An overload of hit sign makes a pulse of its own, which is skipped. It ends at the first sample,
+    after out has risen more than QUIET_WINDOW above its idle level, at which out is again no more
+    than QUIET_WINDOW above it. The test is one-sided, so an undershoot that jumps past the window
+    between two samples still ends the pulse.
+    """
+    start = 0
+    if sign > 0:
+        risen = np.flatnonzero(rise > QUIET_WINDOW)
+        if risen.size:
+            returned = np.flatnonzero(rise[risen[0]:] <= QUIET_WINDOW)
+            if not returned.size:
+                print(f"# out is still {rise[-1] * 1e3:.2f} mV above its idle level at the check pulse, so quiet_mv is the overload's own pulse")
+                print(f"quiet_mv = {float(np.max(rise)) * 1e3:.4f}")
+                return
+            start = risen[0] + returned[0]
+    largest = start + int(np.argmax(rise[start:]))
+    print(f"# largest rise of out after the overload {rise[largest] * 1e3:+.2f} mV at {time[largest] * 1e3:.3f} ms, counted from {time[start] * 1e3:.3f} ms")
+    print(f"quiet_mv = {max(float(rise[largest]), 0.0) * 1e3:.4f}")
 
 
 def check_time():
@@ -216,6 +258,109 @@ def check_time():
     if value <= OVERLOAD_ARRIVAL:
         raise WaveformError(f"{path}: check pulse at {value:g} s, not after the overload")
     return value
+
+
+def overload_sign():
+    path = run_folder() / "overload_sign.txt"
+    try:
+        value = float(path.read_text().strip())
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: no overload sign ({error})") from None
+    if value not in (1.0, -1.0):
+        raise WaveformError(f"{path}: overload sign {value:g}, not 1 or -1")
+    return int(value)
+
+
+def leak_step(_args):
+    """Prints back_ms, the time after the leakage step from which the CSA output stays inside its band
+    and every full-scale pulse peaks within PEAK_WINDOW of normal (the same pulse at the final leakage
+    without a step)."""
+    plan = run_plan("leak_step_plan.txt", ("stop", "step", "first_pulse", "spacing", "leak_from", "leak_to"))
+    step, stop, spacing = plan["step"], plan["stop"], plan["spacing"]
+    if not (0 < plan["first_pulse"] < step < stop and spacing > 0):
+        raise WaveformError(f"leak_step_plan.txt: no pulse before a step inside the record ({plan})")
+    wave = record("leak_step.txt", ("v(out)", "v(xdut.csa_out)"))
+    time, csa = wave["time"], wave["v(xdut.csa_out)"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"leak_step.txt: the record ends at {time[-1] * 1e3:.3f} ms, before {stop * 1e3:.3f} ms")
+    length = time[-1] - step
+    print(f"# leakage from {plan['leak_from'] * 1e9:g} to {plan['leak_to'] * 1e9:g} nA at {step * 1e3:g} ms")
+
+    reference = record("leak_reference.txt", ("v(out)",))
+    try:
+        normal = measure_pulse(reference["time"], reference["v(out)"], ARRIVAL).peak
+    except NoPulseError as error:
+        print(f"# no full-scale pulse at the final leakage without the step ({error})")
+        print(f"back_ms = {length * 1e3:.4f}")
+        return
+    print(f"# normal full-scale peak {normal:.5f} V")
+
+    # pulses, each with the CSA output's own excursion after it
+    count = int(np.floor((stop - PULSE_AFTER - plan["first_pulse"]) / spacing)) + 1
+    arrivals = plan["first_pulse"] + spacing * np.arange(count)
+    own = np.zeros(time.shape, dtype=bool)
+    failing = np.zeros(time.shape, dtype=bool)
+    low_pulses, last_failed = 0, False
+    for arrival in arrivals:
+        # from 1 us early, because ngspice echoes the plan's times to six digits
+        span = (time >= arrival - 1e-6) & (time < arrival + PULSE_SETTLE)
+        own |= span
+        ratio, note = pulse_ratio(wave, arrival, normal)
+        if arrival < step:
+            print(f"# pulse at {arrival * 1e3:.3f} ms, before the step: {note}")
+            continue
+        last_failed = not PEAK_WINDOW[0] <= ratio <= PEAK_WINDOW[1]
+        if last_failed:
+            low_pulses += 1
+            failing |= span
+            print(f"# pulse at {arrival * 1e3:.3f} ms: {note}")
+    print(f"# {low_pulses} of {np.count_nonzero(arrivals > step)} pulses after the step outside {PEAK_WINDOW[0]:g} to {PEAK_WINDOW[1]:g} of normal")
+
+    # A failing pulse holds the channel out until its own excursion is over, since the CSA band
+    # is not judged during a pulse's excursion.
+    low, high = csa_band()
+    outside = (time >= step) & ~own & ((csa < low) | (csa > high))
+    waiting = np.flatnonzero(outside | failing)
+    if outside.any():
+        print(f"# the CSA output is last outside its band of {low:.2f} to {high:.2f} V at {time[outside][-1] * 1e3:.3f} ms")
+    if last_failed or (waiting.size and waiting[-1] == time.size - 1):
+        print("# not back by the end of the record")
+        print(f"back_ms = {length * 1e3:.4f}")
+        return
+    back = time[waiting[-1] + 1] if waiting.size else step
+    print(f"back_ms = {(back - step) * 1e3:.4f}")
+
+
+def pulse_ratio(wave, arrival, normal):
+    """Peak of the full-scale pulse at arrival over normal, 0 for a pulse that is missing or cannot be measured."""
+    keep = (wave["time"] >= arrival - PULSE_BEFORE) & (wave["time"] <= arrival + PULSE_AFTER)
+    try:
+        ratio = measure_pulse(wave["time"][keep], wave["v(out)"][keep], arrival).peak / normal
+    except WaveformError as error:
+        return 0.0, f"counted as 0 of normal ({error})"
+    return ratio, f"{ratio:.4f} of normal"
+
+
+def run_plan(name, keys):
+    """The run's settings that the deck echoed as 'name = value' lines."""
+    path = run_folder() / name
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: no run plan ({error})") from None
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        key, _, value = line.partition("=")
+        try:
+            values[key.strip()] = float(value)
+        except ValueError:
+            raise WaveformError(f"{path}: not a number in {line.strip()!r}") from None
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise WaveformError(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 def settled_level(time, value, window):
@@ -297,6 +442,7 @@ def main():
     commands.add_parser("powerup").set_defaults(run=powerup)
     commands.add_parser("escape").set_defaults(run=escape)
     commands.add_parser("overload").set_defaults(run=overload)
+    commands.add_parser("leak_step").set_defaults(run=leak_step)
     commands.add_parser("repeat").set_defaults(run=repeat)
     commands.add_parser("toggle").set_defaults(run=toggle)
     args = parser.parse_args()

@@ -10,22 +10,21 @@ xdut in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0 channel
 .param sign=1 times=10 full_scale={hg > 0.5 ? 40f : 208f} overload={times * full_scale} check_at=12m
 .csparam check_stop={check_at + 6u}
 .csparam check_time={check_at}
+.csparam overload_sign={sign}
 iq 0 in pulse(0 {sign * overload / 1n} 50u 0.1n 0.1n 0.9n 1)
 icheck 0 in pulse(0 {full_scale / 1n} {check_at} 0.1n 0.1n 0.9n 1)
 vstrobe strobe_level 0 dc 0
-
-* edges every 10 ns for 4 us from the check pulse, so its peak is resolved
-vgrid grid 0 pulse(0 1 {check_at - 0.1u} 10n 10n 0 20n 200)
-rgrid grid 0 1meg
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out)
 tran 10n $&check_stop 0 5u
 wrdata overload.txt v(out) v(xdut.csa_out)
 echo $&check_time > overload_check.txt
+echo $&overload_sign > overload_sign.txt
 alterparam sign = 0
 alterparam check_at = 1u
 reset

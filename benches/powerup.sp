@@ -11,6 +11,7 @@ vstrobe strobe_level 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 
 * The settled levels come from the record's flat end, since a failed operating point would pass
 * silently as a transient one. The record runs well past the limit so that a slow refill shows up

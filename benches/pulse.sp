@@ -12,6 +12,7 @@ vstrobe strobe_level 0 pwl(0 0 1u 0 1.002u 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out)
 tran 2n 5u 0 5n
 wrdata pulse.txt v(out) v(xdut.csa_out)

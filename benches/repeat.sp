@@ -9,16 +9,11 @@ xdut in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0 channel
 iq 0 in pulse(0 {full_scale / 1n} 1u 0.1n 0.1n 0.9n 1m)
 vstrobe strobe_level 0 dc 0
 
-* edges every 10 ns for 4 us from each pulse, so both peaks are resolved while the time between takes long steps
-vgrid_first grid_first 0 pulse(0 1 0.9u 10n 10n 0 20n 200)
-rgrid_first grid_first 0 1meg
-vgrid_second grid_second 0 pulse(0 1 1.0009m 10n 10n 0 20n 200)
-rgrid_second grid_second 0 1meg
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out)
 tran 10n 1.006m 0 500n
 wrdata repeat.txt v(out) v(xdut.csa_out)

@@ -116,12 +116,15 @@ def step(_args):
         response = step_response(time, out, STEP_AT, time[-1])
         back = band_return(time, csa, CSA_FLOOR, float(vdd) - CSA_HEADROOM, STEP_AT)
         print(f"# {sign}, long record: largest excursion of out {response.excursion * 1e3:+.3f} mV "
-              f"at {response.excursion_time * 1e3:.3f} ms, CSA at {csa[-1]:.4f} V at the end")
+              f"at {response.excursion_time * 1e3:.3f} ms, largest rise over its final level "
+              f"{response.rise * 1e3:.3f} mV at {response.rise_time * 1e3:.3f} ms, CSA at {csa[-1]:.4f} V at the end")
         if back is None:
             print(f"# {sign}: the CSA output is still outside its band at the end of the record")
             back = time[-1] - STEP_AT
         figures[f"long_excursion_{sign}_mv"] = abs(response.excursion) * 1e3
         figures[f"csa_return_{sign}_ms"] = back * 1e3
+        figures[f"long_hit_bump_{sign}_mv"] = response.rise * 1e3
+        figures[f"long_hit_bump_{sign}_at_ms"] = response.rise_time * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

@@ -15,6 +15,7 @@ vstrobe strobe_level 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 
 * out per volt of supply
 ac dec 20 10 1g

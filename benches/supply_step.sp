@@ -17,6 +17,7 @@ vstrobe strobe_level 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out) v(vdd_chip)
 
 * reference pulse, then 0.5 mV up and back, small enough that out stays linear at 20 pF

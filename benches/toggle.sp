@@ -11,14 +11,11 @@ xdut in strobe vinj hg trim0 trim1 trim2 trim3 ibias out vdd 0 channel
 iq 0 in pulse(0 {20f / 1n} {pulse_at} 0.1n 0.1n 0.9n 1)
 vstrobe strobe_level 0 dc 0
 
-* edges every 10 ns around the pulse, so the peak is resolved while the time before it takes long steps
-vgrid grid 0 pulse(0 1 {pulse_at - 0.1u} 10n 10n 0 20n 200)
-rgrid grid 0 1meg
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(out) v(xdut.csa_out)
 tran 10n $&stop_at 0 500n
 wrdata toggle.txt v(out) v(xdut.csa_out)

@@ -44,7 +44,7 @@ def deck(setup, title, gain, code, sources, control, vinj_level=0.0):
         "",
     ]
     lines += sources
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     lines += control + [".endc", ".end", ""]
     return "\n".join(lines)
 

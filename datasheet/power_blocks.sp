@@ -4,9 +4,9 @@
 * the channel's instance lines, with each block's vdd split off
 xinject in strobe vinj vdd_inject 0 inject
 xcsa in csa_out csa_out hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd_csa 0 csa
++ out_shifted hold_ground hold_base vdd_csa 0 csa
 xcsa_bias csa_out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd_csa_bias 0 csa_bias
++ out_shifted hold_ground hold_base vdd_csa_bias 0 csa_bias
 xbias ibias hg icsa ishaper ktail vref vdd_bias 0 bias
 xshaper csa_out out out trim0 trim1 trim2 trim3 ishaper vref vdd_shaper 0 shaper
 

@@ -197,8 +197,9 @@ of that reading.
        and of supply noise at 4 and 20 pF.
      - The Supply section of doc/datasheet.md, from ``make supply-step``
        (benches/supply_step.sp and benches/supply_ac.sp): 4.4 fC per mV at 4 pF and
-       20.6 fC per mV at 20 pF, and the supply noise that doubles the ENC. An overload
-       step at 20 pF leaves a late bump, which is listed (supply_step_overload).
+       20.6 fC per mV at 20 pF, and the supply noise that doubles the ENC. After a
+       10 mV step, five times full scale at 20 pF, out's late rise of hit polarity is
+       at most 4.5 mV (run of 2026-12-24 on the circuit of commit 655bc48).
    * - N5
      - minor
      - At 10 nA the held mirror adds shot noise equal to the detector's, about 340 e at
@@ -206,9 +207,11 @@ of that reading.
      - No circuit change. The enc row runs at zero leakage. The datasheet gives ENC at
        0 and 10 nA from ``.noise`` and adds the detector's shot noise analytically.
      - The Noise section of doc/datasheet.md, from ``make enc-sweep``: ENC at 0 and
-       10 nA at every corner, with the detector's shot noise added. The feedback adds
-       590 to 612 e at 10 nA, more than the 340 e expected, which is listed
-       (held_mirror_noise).
+       10 nA at every corner, with the detector's shot noise added. With the held
+       mirror rebuilt as one lvt device on a 15 MOhm source line, the feedback adds 246
+       to 307 e at 10 nA, below the 315 to 331 e of 2qI through the channel, and the
+       datasheet traces it path by path (run of 2026-12-24 on the circuit of commit
+       655bc48).
    * - N6
      - minor
      - The trim range had little room at its slow end: ss_hot picked code 0 at 4 pF,
@@ -277,10 +280,9 @@ hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) are not tak
    * - N13
      - minor
      - The held mirror made three times 2qI at 10 nA (556 e at 4 pF, high gain, tt).
-     - The mirror now returns through 15 MOhm with 0.5 pF, and the datasheet gives ENC at
-       0 and 10 nA from the new network.
-     - The Noise section of doc/datasheet.md (``make enc-sweep``, schematic), and the
-       pending item held_mirror_noise while it stays above 2qI.
+     - The mirror is one device of 10/2 on a 15 MOhm line with no capacitor, so the
+       network adds 278 e at 10 nA against 323 e of 2qI (L4).
+     - The Noise section of doc/datasheet.md (``make enc-sweep``, schematic).
    * - N14
      - minor
      - The documents called the schematic "transistors with estimated wire loads", but the
@@ -292,16 +294,15 @@ hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) are not tak
      - plan
      - A freeze keyed to the output level alone is a second operating point: at DC a frozen
        hold node floats.
-     - Each freeze ends when a timer set on the rising edge of the range flag runs out,
-       about 50 ms later, and the timer rests run out, so nothing is frozen at DC. The
+     - Each freeze ends when a timer set on a rising edge of either range flag runs out,
+       about 15 ms later, and the timer rests run out, so nothing is frozen at DC. The
        power-on and hg windows override the freeze.
      - ``escape``, ``startup`` and ``startup_leak``.
    * - P2
      - plan
      - The pair alone refills the hold node at about 3 mV/ms, too slow for the escape row.
-     - A CSA output still out of range when the freeze ends, or one that leaves either rail
-       afterwards, re-opens the power-on window and its fast hold drive. The tail also gets
-       a graded copy of the low sense current.
+     - A CSA output still out of range when the freeze ends re-opens the power-on window, in
+       which the refill, the hold drain and the keeper act (L2).
      - ``escape`` at 0 and 10 nA.
    * - P3
      - plan
@@ -320,3 +321,71 @@ hand (P1 to P5). N11 and N12 (the model against Cd, the noise slope) are not tak
      - A hold node that is only bounded still leaves about 25 ms after ten times full scale.
      - A freeze, as P1.
      - ``overload``.
+
+Discharge path on the drawn core
+--------------------------------
+
+A fourth reading ran the rebuilt discharge path on copies of the project on the extracted
+core at tt and ss_cold, from the records of a clean-clone sign-off run and four cases that no
+row held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - After ten times full scale of the other sign with 10 nA, out showed a bump of hit
+       polarity of 24.9 mV at tt and 33.9 mV at ss_cold when the freeze ended: hold_feed
+       jumped from vss to the hold voltage and lifted ktail by 77 mV through 8.5 fF of
+       wiring, and about 6 fC left through the source branch into in.
+     - A freeze above the range only cuts the sub mirror, so hold_feed never moves. The
+       drawing keeps hold_feed off ktail, source_fold and sub_gate (1.1, 0.8 and 1.4 fF).
+     - Own row ``overload_quiet`` (overload bench, quiet_mv, both gains, both signs, 0 and
+       10 nA, every corner, at most 10 mV).
+   * - L2
+     - serious
+     - The re-arm at the end of a freeze did not fire: expired rose over 0.5 ms, so its
+       kick reached 2 to 6 mV. A leakage step from 0 to 10 nA left the channel unusable for
+       107 ms and from 10 to 0 nA for 210 ms.
+     - The freeze runs about 15 ms, since the floor clamp clears ten times full scale in
+       under 5 ms. Three inverters give expired an edge of about a microsecond, and the kick
+       that opens the window is a 10 x 10 um unit onto a weak stack. In the window the
+       refill, the hold drain and the keeper bring the hold node to its balance without
+       overshoot.
+     - Own row ``leak_step`` (leakage stepped both ways at high gain under full-scale
+       pulses every 5 ms, at most 100 ms, every corner), and ``escape``.
+   * - L3
+     - serious
+     - While a re-opened window ran, a full-scale hit threw the CSA above its range, out
+       showed -21.8 and then +15.2 mV, and the hold node moved 15.3 mV per hit against
+       0.75 mV outside the window.
+     - The fast hold drive is gone. Every aid in a window acts only while out sits beyond
+       its balance on the side that a hit never takes it to, or at the floor, which a
+       full-scale hit does not reach.
+     - The pulses of the ``leak_step`` bench, ``toggle`` and ``toggle_1n``.
+   * - L4
+     - serious
+     - At 10 nA the network added 600 e at 4 pF against 323 e of 2qI (tt, schematic). The
+       held mirror's channel noise gave 591 e of it.
+     - The mirror is one device of 10/2 without the 0.5 pF on hold_ground, and the keeper's
+       replicas sit on the line's base. The network gives 278 e at tt.
+     - The Noise section of doc/datasheet.md, with the trace by instance.
+   * - L5
+     - minor
+     - The source_label item was written as a tool fault, a burst of hits and a switch to
+       low gain had no figures, the signal polarity was not stated, and the datasheet's model
+       and supply sections came from the earlier discharge path.
+     - The item is the project's own. The results tables of the README and the datasheet
+       name what each bench's runs held, from the cell headers of their netlists. The
+       datasheet states the polarity, the blind time after a burst, the settling after a
+       switch to low gain, and the model and supply runs on this path.
+     - signoff/pending, tools/readme_results.py (tests/test_readme_results.py), and the
+       Operation, Supply, Overload and Model sections of doc/datasheet.md from ``make
+       burst``, ``make gain-switch``, ``make sweep`` and ``make supply-step``.
+

@@ -134,12 +134,13 @@ proc pin {net kind x y} {
 
 # Tracks are ordered so that the amplifier's input side and its output side
 # lie at opposite ends of every band, with quiet nets between them; their
-# coupling adds to Cf.
-set rank {in 0 cf_low_plate 1 vss 2 hg 3 vdd 4 fb 8 out_load_plate 9 out 10}
+# coupling adds to Cf. In the pair row ktail takes the lowest track, so that
+# its straps cross no other track, and hold_feed runs between vss and vdd.
+set rank {ktail -10 in 0 cf_low_plate 10 vss 20 hold_feed 25 hg 30 vdd 40 fb 80 out_load_plate 90 out 100}
 
 proc rank {net} {
     global rank
-    return [expr {[dict exists $rank $net] ? [dict get $rank $net] : 5}]
+    return [expr {[dict exists $rank $net] ? [dict get $rank $net] : 50}]
 }
 
 proc by_rank {a b} { return [expr {[rank $a] - [rank $b]}] }
@@ -445,43 +446,54 @@ proc amplifier {y} {
 
 # Discharge path
 #
-# Rows from the bottom: the feedback pair with the source fold, fast pair,
-# boost and refill, the sub mirror, the hold drive, the timers and range flags,
-# the window logic, the freeze logic, the two timer stacks, the held mirror, and
-# the MIMs of the hold capacitor and the timers.
+# Rows from the bottom: the feedback pair with everything else on its nets,
+# the drain mirrors with the floor clamp, the keeper with the held mirror and
+# the range flags, the logic, the freeze and re-arm kicks, then the stacks of
+# long sinks and the MIMs of the hold capacitor and the timers.
 
 # discharge sizes: w l, or a count
 array set size {
     pair {0.5 4}
-    sub {0.5 4}
+    pair_gap 4
     narrow {0.5 2}
     park {0.5 1}
-    fast_pair {4 1}
-    fast_sink {1 4}
-    tail {1 8}
-    bleed_limits 5
-    boost {1 12}
+    low_sense {0.5 1}
+    drain_pair {4 1}
+    drain {4 4}
+    wide {8 4}
+    long {1 4}
+    limit {1 8}
+    low_sink {1 2}
+    rail_sense {1 3}
     weak {1 20}
     square {1 1}
     switch {1 0.5}
-    rail_sense {1 3}
-    low_sense {0.5 1}
     logic {1 0.15}
+    mirror {10 2}
+    replicas 10
+    refill_copies 4
+    feed_copies 4
+    keep_sources 10
+    kick_sinks 4
+    hg_sinks 8
     power_on_sinks 24
-    freeze_sinks 32
-    mirror {1 20}
-    mirror_fingers 100
-    mirror_row 10
-    kick_cap {5 5}
+    freeze_sinks 16
+    kick_cap {10 10}
     unit {30 30}
     hold_units 36
-    power_on_caps 3
-    freeze_caps 2
 }
 
 proc inverter {w l in out} {
     mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $in vdd vdd
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $in vss vss
+}
+
+# count copies with one other device in their middle, so both see one gradient
+proc among {count centre copy} {
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i == $count / 2} { uplevel 1 $centre }
+        uplevel 1 $copy
+    }
 }
 
 proc nand2 {w l a b out mid} {
@@ -517,72 +529,91 @@ proc discharge {y} {
     set nmos sky130_fd_pr__nfet_01v8
     set pmos sky130_fd_pr__pfet_01v8
     set hvt ${pmos}_hvt
+    set lvt ${nmos}_lvt
 
-    # feedback pair: out and source units alternate about the sub unit
-    # Everything else on ktail, out_shifted, vrefk and source_fold shares this
-    # row, so that each of them stays on one short track. ktail carries a
-    # fraction of a nA, and its wiring and wells set a pole of the slow loop
-    # that lets the 4 fC decay overshoot at 10 nA, so the row has no dummies
-    # and the other ktail devices sit next to the pair.
+    # source fold, feedback pair, sub mirror and every other device on hold_feed
+    # All of ktail, source_fold, sub_gate, hold_feed, out_shifted and vrefk stay
+    # in this row, so each is one short track with no trunk. ktail carries a
+    # fraction of a nA and its wiring and wells set a pole of the slow loop, so
+    # the row has no dummies. hold_feed keeps clear of ktail, source_fold and
+    # sub_gate, because their coupling made a false hit when a freeze ended.
     row_start $y
     mos $pmos {*}$size(narrow) 1 in source_gate vdd vdd
     mos $pmos {*}$size(narrow) 1 source_gate source_gate vdd vdd
     mos $nmos {*}$size(narrow) 1 source_gate source_fold vss vss
     mos $nmos {*}$size(narrow) 1 source_fold source_fold vss vss
-    foreach unit {out source out source sub source out source out} {
-        set drain [dict get {out hold_feed source source_fold sub sub_gate} $unit]
-        set gate [expr {$unit eq "out" ? "out_shifted" : "vrefk"}]
-        mos $hvt {*}$size(pair) 1 $drain $gate ktail ktail
-    }
-    mos $pmos {*}$size(square) 1 ktail low_mirror refill_top vdd
-    mos $hvt {*}$size(boost) 1 ktail boost_gate vdd vdd
-    mos $pmos {*}$size(tail) 1 refill_top timer_gate vdd vdd
-    mos $hvt {*}$size(fast_pair) 1 hold out_shifted fast_common fast_common
-    mos $hvt {*}$size(fast_pair) 1 fast_gate vrefk fast_common fast_common
-    set y [row_end]
 
-    # sub mirror, diode in the middle
-    row_start $y
+    # pair units out, source, out, source, sub, source, out, source, out
+    # Units are mirrored so that neighbours face each other with ktail where they
+    # can, and a gap is left where a hold_feed side would face a source unit.
+    foreach unit {{hold_feed ktail} {ktail source_fold} {ktail hold_feed} gap {source_fold ktail}
+            {ktail sub_gate} {ktail source_fold} gap {hold_feed ktail} {source_fold ktail} {ktail hold_feed}} {
+        if {$unit eq "gap"} {
+            skip $size(pair_gap)
+            continue
+        }
+        lassign $unit left right
+        set gate [expr {"hold_feed" in $unit ? "out_shifted" : "vrefk"}]
+        mos $hvt {*}$size(pair) 1 $left $gate $right ktail
+    }
+
+    # sub mirror with its diode in the middle, hold_feed on the side away from the gates
     foreach drain {hold_feed hold_feed sub_gate hold_feed hold_feed} {
-        mos $nmos {*}$size(sub) 1 $drain sub_gate vss vss
+        mos $nmos {*}$size(pair) 1 vss sub_gate $drain vss
     }
+    mos $nmos {*}$size(pair) 1 vss sub_cut sub_gate vss
+
+    # park, freeze gate and refill
+    mos $nmos {*}$size(long) 1 vss timer_ngate park_foot vss
+    mos $nmos {*}$size(park) 1 park_foot hold_cut hold_feed vss
+    mos $nmos {*}$size(narrow) 1 hold_feed hold_cut_b hold vss
+    mos $pmos {*}$size(narrow) 1 hold hold_cut hold_feed vdd
+    mos $pmos {*}$size(long) 1 hold_feed refill_gate refill_top vdd
+    mos $pmos {*}$size(limit) 1 refill_top timer_gate vdd vdd
+
+    # hold drain pair
+    mos $pmos {*}$size(long) 1 vdd timer_gate drain_top vdd
+    mos $pmos {*}$size(switch) 1 drain_top window_b drain_common vdd
+    mos $hvt {*}$size(drain_pair) 1 drain_common out_shifted drain_low drain_common
+    mos $hvt {*}$size(drain_pair) 1 drain_high vrefk drain_common drain_common
+    mos $nmos {*}$size(switch) 1 drain_common window_b vss vss
     set y [row_end]
 
-    # freeze switch, fast hold drive, bleed and boost
+    # drain mirrors, feed into in, floor clamp with the refill copies about it
     row_start $y
-    mos $nmos {*}$size(narrow) 1 hold_feed freeze_b hold vss
-    mos $pmos {*}$size(narrow) 1 hold_feed freeze hold vdd
-    mos $nmos {*}$size(park) 1 hold_feed freeze vss vss
-    mos $pmos {*}$size(tail) 1 fast_top timer_gate vdd vdd
-    mos $pmos {*}$size(switch) 1 fast_common window_b fast_top vdd
-    mos $nmos {*}$size(fast_sink) 1 fast_gate fast_gate vss vss
-    mos $nmos {*}$size(fast_sink) 1 hold fast_gate vss vss
-    mos $nmos {*}$size(switch) 1 fast_gate window_b vss vss
-    mos $nmos {*}$size(tail) 1 hold bleed_on bleed_limit0 vss
-    stack $nmos {*}$size(tail) bleed_limit0 nbias vss vss $size(bleed_limits)
-    mos $nmos {*}$size(fast_sink) 1 boost_gate bleed_on boost_foot vss
-    mos $nmos {*}$size(weak) 1 boost_foot nbias vss vss
-    mos $pmos {*}$size(square) 1 boost_gate boost_gate vdd vdd
-    mos $pmos {*}$size(switch) 1 boost_gate hg_window vdd vdd
+    mos $nmos {*}$size(long) 1 drain_low drain_low vss vss
+    mos $nmos {*}$size(long) 1 drain_high drain_low vss vss
+    mos $nmos {*}$size(long) 1 drain_high drain_high vss vss
+    mos $nmos {*}$size(drain) 1 hold drain_high vss vss
+    stack $nmos {*}$size(long) drain_feed drain_high vss vss $size(feed_copies)
+    mos $pmos {*}$size(long) 1 drain_feed drain_feed vdd vdd
+    mos $pmos {*}$size(long) 1 in drain_feed vdd vdd
+    mos $pmos {*}$size(square) 1 floor_gate timer_gate vdd vdd
+    mos $nmos {*}$size(long) 1 floor_gate floor_gate vss vss
+    among $size(refill_copies) {mos $nmos {*}$size(wide) 1 in floor_gate out vss} \
+        {mos $nmos {*}$size(wide) 1 refill_gate floor_gate out vss}
+    mos $pmos {*}$size(long) 1 refill_gate refill_gate vdd vdd
+    mos $pmos {*}$size(switch) 1 refill_gate window vdd vdd
     set y [row_end]
 
-    # timer bias, hg timer and range flags
+    # keeper amplifier, held mirror among its replicas, range flags
     row_start $y
-    mos $nmos {*}$size(weak) 1 timer_gate nbias vss vss
-    mos $pmos {*}$size(square) 1 timer_gate timer_gate vdd vdd
-    mos $pmos {*}$size(weak) 1 timer_ngate timer_gate vdd vdd
-    mos $nmos {*}$size(weak) 1 timer_ngate timer_ngate vss vss
-    mos $pmos {*}$size(switch) 1 hg_timer hg vdd vdd
-    mos $nmos {*}$size(weak) 1 hg_timer timer_ngate vss vss
+    mos $pmos {*}$size(long) 1 keep_out hold keep_common vdd
+    mos $pmos {*}$size(long) 1 keep_ngate keep_ref keep_common vdd
+    mos $nmos {*}$size(long) 1 keep_ngate keep_ngate vss vss
+    mos $nmos {*}$size(long) 1 keep_out keep_ngate vss vss
+    mos $nmos {*}$size(long) 1 keep_out keep_out hold vss
+    among $size(replicas) {mos $lvt {*}$size(mirror) 1 in hold hold_ground vss} \
+        {mos $lvt {*}$size(mirror) 1 keep_ref keep_ref hold_base vss}
     mos $pmos {*}$size(rail_sense) 1 rail_flag vrefk_foot out out
     mos $nmos {*}$size(weak) 1 rail_flag nbias vss vss
     mos $nmos {*}$size(low_sense) 1 low_mirror in out vss
     mos $pmos {*}$size(square) 1 low_mirror low_mirror vdd vdd
     mos $pmos {*}$size(square) 1 low low_mirror vdd vdd
-    mos $nmos {*}$size(weak) 1 low timer_ngate vss vss
+    mos $nmos {*}$size(low_sink) 1 low timer_ngate vss vss
     set y [row_end]
 
-    # window, hg window and bleed logic, railed and the edge inverters
+    # window, flags and the freeze split
     row_start $y
     inverter {*}$size(square) power_on_timer power_on_closed
     inverter {*}$size(square) hg_timer hg_closed
@@ -593,66 +624,75 @@ proc discharge {y} {
     mos $nmos {*}$size(logic) 1 window_mid lg vss vss
     mos $nmos {*}$size(logic) 1 window_mid hg_closed vss vss
     inverter {*}$size(logic) window window_b
-    nor2 {*}$size(logic) lg hg_closed hg_window hg_window_pull
-    nand2 {*}$size(logic) rail_flag hg_window bleed_on_b bleed_on_mid
-    inverter {*}$size(logic) bleed_on_b bleed_on
     nor2 {*}$size(logic) rail_flag low railed_b railed_b_pull
     inverter {*}$size(logic) railed_b railed
     inverter {*}$size(logic) low low_b
     inverter {*}$size(logic) rail_flag high_b
+    inverter {*}$size(logic) high_b high
+    inverter {*}$size(logic) low_b low_buf
+    nor2 {*}$size(logic) freeze_b low_b hold_cut hold_cut_pull
+    inverter {*}$size(logic) hold_cut hold_cut_b
+    nor2 {*}$size(logic) freeze_b high_b sub_cut sub_cut_pull
     set y [row_end]
 
-    # freeze timer set, window kick and freeze logic
+    # set kicks, freeze timer set, expired chain, freeze gate and re-arm
     row_start $y
-    mim {*}$size(kick_cap) 1 set_kick railed
-    mos $nmos {*}$size(weak) 1 set_kick timer_ngate vss vss
-    inverter {*}$size(logic) set_kick set_b
+    mim {*}$size(kick_cap) 1 set_high high
+    mim {*}$size(kick_cap) 1 set_low low_buf
+    nor2 {*}$size(logic) set_high set_low set_b set_pull
     mos $pmos {*}$size(switch) 1 freeze_timer set_b vdd vdd
-    inverter {*}$size(square) freeze_timer expired
+    inverter {*}$size(square) freeze_timer expired_a
+    inverter {*}$size(logic) expired_a expired_c
+    inverter {*}$size(logic) expired_c expired
     inverter {*}$size(logic) expired expired_b
-    foreach {kick edge} {kick_rise expired kick_low low_b kick_high high_b} {
-        mim {*}$size(kick_cap) 1 $kick $edge
-        mos $nmos {*}$size(weak) 1 $kick timer_ngate vss vss
-    }
-    mos $pmos {*}$size(logic) 1 kick_pull kick_rise vdd vdd
-    mos $pmos {*}$size(logic) 1 kick_leave kick_low kick_pull vdd
-    mos $pmos {*}$size(logic) 1 kick_b kick_high kick_leave vdd
-    mos $pmos {*}$size(logic) 1 kick_b expired kick_pull vdd
-    mos $nmos {*}$size(logic) 1 kick_b kick_rise vss vss
-    mos $nmos {*}$size(logic) 1 kick_b kick_low kick_mid vss
-    mos $nmos {*}$size(logic) 1 kick_b kick_high kick_mid vss
-    mos $nmos {*}$size(logic) 1 kick_mid expired vss vss
-    mos $pmos {*}$size(switch) 1 power_on_timer kick_b vdd vdd
     foreach gate {railed expired_b window_b} {
         mos $pmos {*}$size(logic) 1 freeze_b $gate vdd vdd
     }
     mos $nmos {*}$size(logic) 1 freeze_b railed freeze_mid0 vss
     mos $nmos {*}$size(logic) 1 freeze_mid0 expired_b freeze_mid1 vss
     mos $nmos {*}$size(logic) 1 freeze_mid1 window_b vss vss
-    inverter {*}$size(logic) freeze_b freeze
+    mim {*}$size(kick_cap) 1 rearm_kick expired
+    nand2 {*}$size(logic) railed rearm_kick rearm_b rearm_mid
+    mos $pmos {*}$size(switch) 1 power_on_timer rearm_b vdd vdd
+    set y [row_end]
+
+    # kick sinks
+    row_start $y
+    foreach kick {set_high set_low rearm_kick} {
+        stack $nmos {*}$size(weak) $kick timer_ngate vss vss $size(kick_sinks)
+    }
+    set y [row_end]
+
+    # timer bias and the hg timer
+    row_start $y
+    mos $nmos {*}$size(weak) 1 timer_gate nbias vss vss
+    mos $pmos {*}$size(square) 1 timer_gate timer_gate vdd vdd
+    mos $pmos {*}$size(weak) 1 timer_ngate timer_gate vdd vdd
+    mos $nmos {*}$size(weak) 1 timer_ngate timer_ngate vss vss
+    mos $pmos {*}$size(switch) 1 hg_timer hg vdd vdd
+    stack $nmos {*}$size(weak) hg_timer timer_ngate vss vss $size(hg_sinks)
+    set y [row_end]
+
+    # keeper reference stack and tail
+    row_start $y
+    stack $pmos {*}$size(weak) keep_ref timer_gate vdd vdd $size(keep_sources)
+    mos $pmos {*}$size(weak) 1 keep_common timer_gate vdd vdd
     set y [row_end]
 
     # timer stacks
     set y [stack_rows $y $nmos {*}$size(weak) power_on_timer timer_ngate vss vss $size(power_on_sinks) 2 power_on_stack]
-    set y [stack_rows $y $nmos {*}$size(weak) freeze_timer timer_ngate vss vss $size(freeze_sinks) 3 freeze_stack]
-
-    # held mirror, 1 um fingers
-    for {set left $size(mirror_fingers)} {$left > 0} {incr left -$size(mirror_row)} {
-        row_start $y
-        mos $nmos {*}$size(mirror) [expr {min($left, $size(mirror_row))}] in hold hold_ground vss
-        set y [row_end]
-    }
+    set y [stack_rows $y $nmos {*}$size(weak) freeze_timer timer_ngate vss vss $size(freeze_sinks) 2 freeze_stack]
 
     # hold capacitor in columns of three on hold, then the timer capacitors to vdd
     set columns [expr {$size(hold_units) / 3}]
     set half [expr {($columns + 1) / 2}]
     row_start $y
     for {set i 0} {$i < $half} {incr i} { mim {*}$size(unit) 3 hold vss }
-    mim {*}$size(unit) $size(power_on_caps) vdd power_on_timer
+    mim {*}$size(unit) 1 vdd power_on_timer
     set y [row_end]
     row_start $y
     for {set i $half} {$i < $columns} {incr i} { mim {*}$size(unit) 3 hold vss }
-    mim {*}$size(unit) $size(freeze_caps) vdd freeze_timer
+    mim {*}$size(unit) 1 vdd freeze_timer
     mim {*}$size(unit) 1 vdd hg_timer
     return [row_end]
 }
@@ -660,7 +700,7 @@ proc discharge {y} {
 # Cell
 
 set ports {in out fb hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-    out_shifted hold_ground vdd vss}
+    out_shifted hold_ground hold_base vdd vss}
 set y [amplifier 0]
 set y [discharge [expr {$y + 4}]]
 # hold keeps its name in the extracted netlist, where benches set it with .ic

@@ -1,6 +1,6 @@
 * charge-sensitive amplifier core with held leakage feedback
 .subckt csa in out fb hg ktail nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd vss
++ out_shifted hold_ground hold_base vdd vss
 
 * input device and folded cascode
 xinput fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=60 ad=87 as=89.9 pd=17.4 ps=37.98 $ weak inversion at 100 uA, L=1 for flicker and headroom to ktail
@@ -41,17 +41,21 @@ xsub_mirror2 hold_feed sub_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.1
 xsub_mirror3 hold_feed sub_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * freeze switch
-* While the CSA is out of range the pair is cut off from the hold node, which keeps its charge, and
-* hold_feed is parked at vss. Left open, it would rise to ktail and turn the tail into the source
-* branch, which then charges in against the discharge.
-xfreeze_n hold_feed freeze_b hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, under 25 pA off at ff_hot
-xfreeze_p hold_feed freeze hold vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpark hold_feed freeze vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A freeze below the range opens this gate and parks hold_feed, where the out branch then carries
+* the whole tail. Left open, hold_feed would rise to ktail and turn the tail into the source branch,
+* which charges in against the discharge. The park is current limited, since the gate and the park
+* overlap on the slow edges of the low flag.
+xfreeze_n hold_feed hold_cut_b hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, under 25 pA off at ff_hot
+xfreeze_p hold_feed hold_cut hold vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpark hold_feed hold_cut park_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpark_limit park_foot timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 nA, ten times the low-gain tail
 
 * held mirror
 * The mirror gate is the integrator itself. Its source line in the bias leaf (15 MOhm) degenerates
-* it, so its transconductance grows far less than its current from 0.1 to 10 nA.
-xmirror in hold hold_ground vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=100 ad=14.5 as=14.79 pd=29 ps=31.58 $ carries up to 20 nA, long L for low off current
+* it, so its transconductance grows far less than its current from 0.1 to 10 nA. The device is
+* small: a mirror of 2000 um2 let its channel charge hold its source line up in the shaping band,
+* and it added 590 e at 10 nA against the 323 e of 2qI.
+xmirror in hold hold_ground vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um2, so little channel charge on hold_ground; lvt keeps hold low at 10 nA
 xhold_store0 hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 65 pF in all, as 36 units
 xhold_store1 hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xhold_store2 hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -97,12 +101,19 @@ xtimer_diode timer_gate timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.
 xtimer_fold timer_ngate timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 nA
 xtimer_ndiode timer_ngate timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hg window, about 0.7 ms after hg rises
+* hg window, about 5 ms after hg rises, eight in series
 xhg_timer_set hg_timer hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the window ready at low gain
-xhg_timer_sink hg_timer timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink0 hg_timer timer_ngate hg_timer_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink1 hg_timer_stack1 timer_ngate hg_timer_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink2 hg_timer_stack2 timer_ngate hg_timer_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink3 hg_timer_stack3 timer_ngate hg_timer_stack4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink4 hg_timer_stack4 timer_ngate hg_timer_stack5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink5 hg_timer_stack5 timer_ngate hg_timer_stack6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink6 hg_timer_stack6 timer_ngate hg_timer_stack7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg_timer_sink7 hg_timer_stack7 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhg_timer_cap vdd hg_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* power-on window, about 60 ms, three units discharged through a stack of 24
+* power-on window, about 20 ms, one unit discharged through a stack of 24
 xpower_on_sink0 power_on_timer timer_ngate power_on_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_sink1 power_on_stack1 timer_ngate power_on_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_sink2 power_on_stack2 timer_ngate power_on_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,12 +138,11 @@ xpower_on_sink20 power_on_stack20 timer_ngate power_on_stack21 vss sky130_fd_pr_
 xpower_on_sink21 power_on_stack21 timer_ngate power_on_stack22 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_sink22 power_on_stack22 timer_ngate power_on_stack23 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_sink23 power_on_stack23 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpower_on_cap0 vdd power_on_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpower_on_cap1 vdd power_on_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xpower_on_cap2 vdd power_on_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpower_on_cap vdd power_on_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * window logic
 * window is high while the power-on window is open, or while hg is high and its window is open.
+* Every aid that moves the hold node acts only inside a window, so none of it is left at DC.
 xpower_on_closed_p power_on_closed power_on_timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpower_on_closed_n power_on_closed power_on_timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhg_closed_p hg_closed hg_timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,56 +155,80 @@ xwindow_n1 window_mid lg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xwindow_n2 window_mid hg_closed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_inv_p window_b window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_inv_n window_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhg_window_p0 hg_window_pull lg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhg_window_p1 hg_window hg_closed hg_window_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhg_window_n0 hg_window lg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhg_window_n1 hg_window hg_closed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold bleed after a switch to high gain
-* The switch leaves the sink too strong for the smaller tail, and the fast pair alone needs several
-* ms at zero leakage. Inside the hg window only, while out sits 0.13 V over in, the hold capacitor
-* is drained with about 20 nA.
+* rail flag
 xrail_sense rail_flag vrefk_foot out out sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled copy of vrefk_shift, 5 nA at rest
 xrail_sink rail_flag nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA threshold
-xbleed_on_p0 bleed_on_b rail_flag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_on_p1 bleed_on_b hg_window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_on_n0 bleed_on_b rail_flag bleed_on_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_on_n1 bleed_on_mid hg_window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_on_inv_p bleed_on bleed_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_on_inv_n bleed_on bleed_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed hold bleed_on bleed_limit0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low off current
-xbleed_limit0 bleed_limit0 nbias bleed_limit1 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_limit1 bleed_limit1 nbias bleed_limit2 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_limit2 bleed_limit2 nbias bleed_limit3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_limit3 bleed_limit3 nbias bleed_limit4 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbleed_limit4 bleed_limit4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* While the bleed runs, the tail gets about 0.6 nA more, so that the pair brings out off the rail
-* against the current coupled through the mirror gate-drain capacitance.
-xboost_switch boost_gate bleed_on boost_foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_sink boost_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_diode boost_gate boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_off boost_gate hg_window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off outside the window
-xboost ktail boost_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt and long L give 1/70 of the diode, 0.5 to 1 nA
 
-* fast hold drive
-* A second pair, on only inside a window, compares the same gates as the feedback pair with about
-* 6 nA and drives hold both ways. It refills the hold node after power-up and drains it after a
-* switch to high gain, and it is balanced where the feedback pair is, so nothing is left when it stops.
-xfast_tail fast_top timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_switch fast_common window_b fast_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_out hold out_shifted fast_common fast_common sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its common source stays near ktail
-xfast_ref fast_gate vrefk fast_common fast_common sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfast_diode fast_gate fast_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_sink hold fast_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_off fast_gate window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the sink at once when the window ends
+* hold drain
+* Inside a window a second pair compares the feedback pair's gates with about 12 nA. Only the
+* excess of its reference side is used, which is there only while out sits over its balance. Four
+* times that excess drains the hold node and a quarter of it is fed into in, which keeps out near
+* its balance while the hold node falls toward its own, so the hold node lands without overshoot.
+* A hit only takes out down, so a hit inside a window moves the hold node no more than outside it.
+xdrain_tail drain_top timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_switch drain_common window_b drain_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_off drain_common window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pair off outside the windows
+xdrain_out drain_low out_shifted drain_common drain_common sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrain_ref drain_high vrefk drain_common drain_common sky130_fd_pr__pfet_01v8_hvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrain_low_diode drain_low drain_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_low_mirror drain_high drain_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_high_diode drain_high drain_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes only the excess
+xdrain hold drain_high vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrain_feed_copy0 drain_feed drain_high drain_feed_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, a quarter of the excess
+xdrain_feed_copy1 drain_feed_stack1 drain_high drain_feed_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_feed_copy2 drain_feed_stack2 drain_high drain_feed_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_feed_copy3 drain_feed_stack3 drain_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_feed_diode drain_feed drain_feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_feed in drain_feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output floor
+* out is held over vss by a clamp from in whose gate copies a 50 nA replica to vss, so the CSA keeps
+* in at its level while the sink is too weak, and the clamp carries exactly the shortfall.
+xfloor_source floor_gate timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA
+xfloor_replica floor_gate floor_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfloor in floor_gate out vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 nA about 0.15 V over vss
+
+* hold keeper
+* The hold node is kept over the level at which the held mirror would sink about a quarter of its
+* current without leakage, so a hold node that starts empty is refilled in milliseconds. Ten copies
+* of the mirror on the line's base at about 0.24 nA set that level. They stay off hold_ground, whose
+* capacitance lets the mirror's noise through in the shaping band. A small OTA drives hold up through
+* a diode only while hold is under that level, so the keeper is off in normal operation.
+xkeep_source0 keep_stack1 timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source1 keep_stack2 timer_gate keep_stack1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source2 keep_stack3 timer_gate keep_stack2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source3 keep_stack4 timer_gate keep_stack3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source4 keep_stack5 timer_gate keep_stack4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source5 keep_stack6 timer_gate keep_stack5 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source6 keep_stack7 timer_gate keep_stack6 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source7 keep_stack8 timer_gate keep_stack7 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source8 keep_stack9 timer_gate keep_stack8 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_source9 keep_ref timer_gate keep_stack9 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_replica0 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica1 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica2 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica3 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica4 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica5 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica6 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica7 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica8 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_replica9 keep_ref keep_ref hold_base vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_tail keep_common timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 nA
+xkeep_hold keep_out hold keep_common vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_refin keep_ngate keep_ref keep_common vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_ndiode keep_ngate keep_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_nmirror keep_out keep_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_diode keep_out keep_out hold vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks any pull down on hold
 
 * range flags
-* The rail flag above rises once out is about 0.13 V over in. low rises once out is a threshold
-* voltage of low_sense below in, where a full-scale step has not reached.
-xlow_sense low_mirror in out vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate only on in
+* The rail flag rises once out is about 0.13 V over in. low rises once out is about a threshold
+* voltage under in, where a full-scale step does not reach at any corner.
+xlow_sense low_mirror in out vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, since its gate charge between in and out adds to Cf
 xlow_diode low_mirror low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_copy low low_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlow_sink low timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 nA threshold
+xlow_sink low timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 nA, so a full-scale hit at the fast hot corner stays under it
 xrailed_b_p0 railed_b_pull rail_flag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrailed_b_p1 railed_b low railed_b_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrailed_b_n0 railed_b rail_flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -203,12 +237,29 @@ xrailed_p railed railed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xrailed_n railed railed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * freeze timer
-* Set to vdd on each rising edge of railed, then two units discharge through a stack of 32 in about
-* 50 ms, and the freeze ends. The timer rests run out, so at DC nothing is frozen.
-xset_cap set_kick railed sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xset_sink set_kick timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 us
-xset_b_p set_b set_kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset_b_n set_b set_kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Set to vdd on each rising edge of either flag, then one unit discharges through a stack of 16 in
+* about 15 ms, and the freeze ends. With the floor clamp, ten times full scale clears in under 5 ms.
+* The timer rests run out, so at DC nothing is frozen.
+* Each flag has a kick node of its own, so a swing from one rail to the other, whose two edges
+* come together, still sets the timer.
+xhigh_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_n high high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_p low_buf low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_n low_buf low_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_high_cap set_high high sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xset_high_sink0 set_high timer_ngate set_high_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_high_sink1 set_high_stack1 timer_ngate set_high_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_high_sink2 set_high_stack2 timer_ngate set_high_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_high_sink3 set_high_stack3 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_low_cap set_low low_buf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xset_low_sink0 set_low timer_ngate set_low_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_low_sink1 set_low_stack1 timer_ngate set_low_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_low_sink2 set_low_stack2 timer_ngate set_low_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_low_sink3 set_low_stack3 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_b_p0 set_pull set_high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_b_p1 set_b set_low set_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_b_n0 set_b set_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_b_n1 set_b set_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_set freeze_timer set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink0 freeze_timer timer_ngate freeze_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink1 freeze_stack1 timer_ngate freeze_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -225,54 +276,18 @@ xfreeze_sink11 freeze_stack11 timer_ngate freeze_stack12 vss sky130_fd_pr__nfet_
 xfreeze_sink12 freeze_stack12 timer_ngate freeze_stack13 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink13 freeze_stack13 timer_ngate freeze_stack14 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink14 freeze_stack14 timer_ngate freeze_stack15 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink15 freeze_stack15 timer_ngate freeze_stack16 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink16 freeze_stack16 timer_ngate freeze_stack17 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink17 freeze_stack17 timer_ngate freeze_stack18 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink18 freeze_stack18 timer_ngate freeze_stack19 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink19 freeze_stack19 timer_ngate freeze_stack20 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink20 freeze_stack20 timer_ngate freeze_stack21 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink21 freeze_stack21 timer_ngate freeze_stack22 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink22 freeze_stack22 timer_ngate freeze_stack23 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink23 freeze_stack23 timer_ngate freeze_stack24 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink24 freeze_stack24 timer_ngate freeze_stack25 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink25 freeze_stack25 timer_ngate freeze_stack26 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink26 freeze_stack26 timer_ngate freeze_stack27 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink27 freeze_stack27 timer_ngate freeze_stack28 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink28 freeze_stack28 timer_ngate freeze_stack29 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink29 freeze_stack29 timer_ngate freeze_stack30 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink30 freeze_stack30 timer_ngate freeze_stack31 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_sink31 freeze_stack31 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_cap0 vdd freeze_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xfreeze_cap1 vdd freeze_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xexpired_p expired freeze_timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xexpired_n expired freeze_timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfreeze_sink15 freeze_stack15 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfreeze_cap vdd freeze_timer sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The timer falls by mV per ms, so three inverters in a row give expired an edge of about a
+* microsecond, sharp enough for the kick below, with no latch in the way of the operating point.
+xexpired_a_p expired_a freeze_timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexpired_a_n expired_a freeze_timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexpired_c_p expired_c expired_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexpired_c_n expired_c expired_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexpired_p expired expired_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexpired_n expired expired_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xexpired_b_p expired_b expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xexpired_b_n expired_b expired vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* window kick
-* The power-on window opens again when the timer runs out while out is still out of range, or when
-* out leaves either rail after it had run out. The fast hold drive then settles the hold node where
-* the feedback pair would. Each edge has a kick node of its own, so the two edges of a swing from
-* one rail to the other cannot cancel. Kick nodes rest at 0 V, with no DC path from the edges.
-xlow_b_p low_b low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlow_b_n low_b low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhigh_b_p high_b rail_flag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhigh_b_n high_b rail_flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_rise_cap kick_rise expired sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xkick_rise_sink kick_rise timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 us
-xkick_low_cap kick_low low_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xkick_low_sink kick_low timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_high_cap kick_high high_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xkick_high_sink kick_high timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_p0 kick_pull kick_rise vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_p1 kick_leave kick_low kick_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_p2 kick_b kick_high kick_leave vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_p3 kick_b expired kick_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_n0 kick_b kick_rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_n1 kick_b kick_low kick_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_n2 kick_b kick_high kick_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_b_n3 kick_mid expired vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick power_on_timer kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * freeze logic, freeze_b low while out is out of range, the timer runs and no window is open
 xfreeze_b_p0 freeze_b railed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -281,17 +296,55 @@ xfreeze_b_p2 freeze_b window_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xfreeze_b_n0 freeze_b railed freeze_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_b_n1 freeze_mid0 expired_b freeze_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_b_n2 freeze_mid1 window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_inv_p freeze freeze_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfreeze_inv_n freeze freeze_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+
+* freeze split by rail
+* A low freeze opens the hold gate and parks hold_feed, where the out branch carries the whole tail.
+* A high freeze only cuts the sub mirror, since the out branch is off there, so hold_feed never jumps
+* onto ktail and the source branch when the freeze ends.
+xlow_b_p low_b low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_b_n low_b low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_b_p high_b rail_flag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_b_n high_b rail_flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_p0 hold_cut_pull freeze_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_p1 hold_cut low_b hold_cut_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_n0 hold_cut freeze_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_n1 hold_cut low_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_inv_p hold_cut_b hold_cut vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cut_inv_n hold_cut_b hold_cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsub_cut_p0 sub_cut_pull freeze_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsub_cut_p1 sub_cut high_b sub_cut_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsub_cut_n0 sub_cut freeze_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsub_cut_n1 sub_cut high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsub_off sub_gate sub_cut vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, its off current is a small share of the sub branch
+
+* re-arm
+* The rising edge of expired, while out is still out of range, opens the power-on window again.
+* The kick node rests at 0 V with no DC path from the edge, so no window is open at DC. A level
+* there instead left the operating point to a transient start at most corners.
+xrearm_cap rearm_kick expired sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrearm_sink0 rearm_kick timer_ngate rearm_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_sink1 rearm_stack1 timer_ngate rearm_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_sink2 rearm_stack2 timer_ngate rearm_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_sink3 rearm_stack3 timer_ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_b_p0 rearm_b railed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_b_p1 rearm_b rearm_kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_b_n0 rearm_b railed rearm_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_b_n1 rearm_mid rearm_kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm power_on_timer rearm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * refill
-* The tail gets a copy of the low sense current, up to about 6 nA. A CSA output held low then
-* refills the hold node in milliseconds rather than a quarter of a second, because out low sends
-* the whole tail through the out branch. The freeze keeps it off the hold node until the timer runs
-* out, and a full-scale step draws only some tens of pA here.
-xrefill_source refill_top timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the fast tail
-xrefill_gate ktail low_mirror refill_top vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Inside a window the hold node gets four times the floor clamp current, unless it is frozen, so it
+* rises toward its balance at a rate that shrinks as it nears it. The gain is in the copies, so only
+* one device with its well at vdd sits on hold_feed.
+xrefill_copy0 refill_gate floor_gate out vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefill_copy1 refill_gate floor_gate out vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefill_copy2 refill_gate floor_gate out vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefill_copy3 refill_gate floor_gate out vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefill_diode refill_gate refill_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefill_off refill_gate window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the refill off outside the windows
+xrefill_limit refill_top timer_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at most about 6 nA, far under what the mirror sinks with hold high
+xrefill hold_feed refill_gate refill_top vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up clamp
 xclamp in in out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ charges in while out is railed, body at vdd

@@ -1,6 +1,6 @@
 * CSA bias: replicas, filtered gate lines and the feedback level shifters
 .subckt csa_bias out hg icsa nbias sink_gate load_gate ncasc_gate pcasc_gate vrefk vrefk_foot
-+ out_shifted hold_ground vdd vss
++ out_shifted hold_ground hold_base vdd vss
 
 * bias from icsa
 xbias_diode icsa icsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA reference, long L for matching
@@ -70,13 +70,13 @@ xheadroom_sink out_mid headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=4 a
 
 * mirror source line
 * The held mirror returns through this resistor, which degenerates it by 0.15 V at 10 nA and a
-* few mV without leakage, so its transconductance grows far less than its current. The capacitor
-* keeps the resistor's noise out of the shaping band. The 0.1 V base lets hold go below the
-* mirror source at the fast hot corner.
+* few mV without leakage, so its transconductance grows far less than its current. hold_ground has
+* no capacitor, since one there undoes the degeneration in the shaping band and lets the mirror's
+* channel noise into in. The 0.1 V base lets hold go below the mirror source at the fast hot corner,
+* and without it the operating point at ss_cold, high gain and no leakage fell back to a transient.
 xhold_ground_leg hold_base icsa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 xhold_ground_base hold_base vss vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 0.1 V
-xhold_ground_degen hold_ground hold_base vss sky130_fd_pr__res_high_po w=0.35 l=16150 $ 15 MOhm
-xhold_ground_filter hold_ground vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, corner near 21 kHz
+xhold_ground_degen hold_ground hold_base vss sky130_fd_pr__res_high_po w=0.35 l=16150 $ 15 MOhm, sets the slow loop's damping at 10 nA
 
 * gain select
 xlg_p lg hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,34 +1,20 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from posts import run_post, write_record
 
 MEASURE = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
 VDD = "1.8"
 
 
 def write(folder, name, columns):
-    names = list(columns)
-    data = np.column_stack([columns[key] for key in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
-    (folder / name).write_text("\n".join(lines) + "\n")
+    write_record(folder, name, columns, digits=9)
 
 
 def run(folder, command):
-    done = subprocess.run(
-        [sys.executable, str(MEASURE), command],
-        env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": VDD, "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in done.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = (part.strip() for part in line.split("="))
-            figures.setdefault(name, []).append(float(value))
-    return done.returncode, figures, done.stderr
+    return run_post(MEASURE, folder, command, vdd=VDD)
 
 
 def crrc(time, peak, baseline, tau=1e-6, arrival=1e-6):
@@ -261,7 +247,7 @@ def test_missing_escape_record_fails(tmp_path):
     assert "escape.txt" in error
 
 
-def overload_case(folder, back=4e-3, sign=1, stuck=False, check_peak=0.78):
+def overload_case(folder, back=4e-3, sign=1, stuck=False, check_peak=0.78, bumps=(), out_returns=True):
     coarse = np.concatenate([np.linspace(0, 50e-6, 6), np.linspace(50e-6, 14.95e-3, 15001)[1:]])
     time = np.concatenate([coarse[:-1], np.linspace(14.95e-3, 15.006e-3, 5601)])
     late = time - 50e-6
@@ -269,9 +255,13 @@ def overload_case(folder, back=4e-3, sign=1, stuck=False, check_peak=0.78):
     if stuck:
         swing = np.where(late < 0, 0.0, 1.0)
     csa = 1.29 - sign * 0.9 * swing
-    out = 0.418 + 0.3 * swing * (late < 1e-3) + crrc(time, check_peak, 0.0, arrival=15e-3)
+    own = swing * ((late < 1e-3) | (not out_returns))
+    out = 0.418 + sign * 0.3 * own + crrc(time, check_peak, 0.0, arrival=15e-3)
+    for at, height in bumps:
+        out += height * np.exp(-(((time - at) / 50e-6) ** 2))
     write(folder, "overload.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
     (folder / "overload_check.txt").write_text("0.015\n")
+    (folder / "overload_sign.txt").write_text(f"{sign}\n")
     short = np.linspace(0, 5e-6, 2501)
     write(folder, "reference.txt", {"time": short, "v(out)": crrc(short, 0.78, 0.418), "v(xdut.csa_out)": np.full_like(short, 1.29)})
 
@@ -323,6 +313,166 @@ def test_overload_without_an_excursion_fails(tmp_path):
     assert code != 0
     assert "recover_ms" not in figures
     assert "never left" in error
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quiet_bump_after_the_overload(tmp_path, sign):
+    overload_case(tmp_path, sign=sign, bumps=[(3e-3, 0.007)])
+    code, figures, _ = run(tmp_path, "overload")
+    assert code == 0
+    assert figures["quiet_mv"] == [pytest.approx(7.0, abs=0.05)]
+
+
+@pytest.mark.parametrize("bumps", [[(3e-3, 0.009), (8e-3, 0.004)], [(3e-3, 0.004), (8e-3, 0.009)]])
+def test_quiet_takes_the_larger_bump(tmp_path, bumps):
+    overload_case(tmp_path, bumps=bumps)
+    _, figures, _ = run(tmp_path, "overload")
+    assert figures["quiet_mv"] == [pytest.approx(9.0, abs=0.05)]
+
+
+def test_quiet_ignores_dips(tmp_path):
+    overload_case(tmp_path, sign=-1, bumps=[(3e-3, -0.02)])
+    _, figures, _ = run(tmp_path, "overload")
+    assert figures["quiet_mv"] == [pytest.approx(0.0, abs=0.01)]
+
+
+def test_quiet_skips_the_own_pulse_of_a_hit_sign_overload_only(tmp_path):
+    overload_case(tmp_path, sign=1, bumps=[(0.5e-3, 0.02)])
+    _, figures, _ = run(tmp_path, "overload")
+    assert figures["quiet_mv"] == [pytest.approx(0.0, abs=0.01)]
+    overload_case(tmp_path, sign=-1, bumps=[(1.2e-3, 0.02)])
+    _, figures, _ = run(tmp_path, "overload")
+    assert figures["quiet_mv"] == [pytest.approx(20.0, abs=0.05)]
+
+
+def test_quiet_when_out_never_returns_is_the_overload_pulse(tmp_path):
+    overload_case(tmp_path, stuck=True, out_returns=False)
+    code, figures, _ = run(tmp_path, "overload")
+    assert code == 0
+    assert figures["quiet_mv"] == [pytest.approx(300.0, abs=0.1)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overload_direction_is_the_largest_early_swing(tmp_path, sign):
+    overload_case(tmp_path, sign=sign)
+    data = np.loadtxt(tmp_path / "overload.txt", skiprows=1)
+    time, out, csa = data[:, 0], data[:, 1], data[:, 2]
+    # the charge's edge reaches the CSA output through Cf the wrong way before the loop answers
+    feedthrough = (time >= 50e-6) & (time < 52e-6)
+    csa = np.where(feedthrough, 1.29 + sign * 0.2, csa)
+    write(tmp_path, "overload.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
+    code, figures, error = run(tmp_path, "overload")
+    assert code == 0, error
+    assert "recover_ms" in figures
+
+
+@pytest.mark.parametrize("text, message", [(None, "no overload sign"), ("garbled", "no overload sign"), ("0", "not 1 or -1"), ("-1", "wrong way")])
+def test_overload_sign_must_fit_the_record(tmp_path, text, message):
+    overload_case(tmp_path, sign=1)
+    sign_file = tmp_path / "overload_sign.txt"
+    if text is None:
+        sign_file.unlink()
+    else:
+        sign_file.write_text(text + "\n")
+    code, figures, error = run(tmp_path, "overload")
+    assert code != 0
+    assert "quiet_mv" not in figures
+    assert message in error
+
+
+LEAK_PLAN = "stop = 0.149\nstep = 0.001\nfirst_pulse = 0.0005\nspacing = 0.005\nleak_from = 0\nleak_to = 1E-08\n"
+
+
+def leak_step_case(folder, csa_back=30.2e-3, ratios=None, end=149e-3, normal=0.78):
+    """Pulses every 5 ms from 0.5 ms, none while the CSA output sits railed from the step at 1 ms to csa_back."""
+    arrivals = 0.5e-3 + 5e-3 * np.arange(30)
+    coarse = np.append(np.arange(0, end, 20e-6), end)
+    near = np.any([(coarse > a - 0.2e-6) & (coarse < a + 5.1e-6) for a in arrivals], axis=0)
+    time = np.sort(np.concatenate([coarse[~near]] + [np.linspace(a - 0.1e-6, a + 5e-6, 52) for a in arrivals]))
+    railed = (time >= 1e-3) & (time < csa_back)
+    csa = np.where(railed, 0.1, 1.29)
+    out = np.full_like(time, 0.418)
+    for index, arrival in enumerate(arrivals):
+        if 1e-3 <= arrival < csa_back:
+            continue
+        out += crrc(time, normal * (ratios or {}).get(index, 1.0), 0.0, arrival=arrival)
+        # the pulse's own excursion dips below the band's floor, which must not count
+        csa -= (time >= arrival) * 0.45 * np.exp(-np.clip(time - arrival, 0, None) / 100e-6)
+    write(folder, "leak_step.txt", {"time": time, "v(out)": out, "v(xdut.csa_out)": csa})
+    (folder / "leak_step_plan.txt").write_text(LEAK_PLAN)
+    short = np.linspace(0, 5e-6, 2501)
+    write(folder, "leak_reference.txt", {"time": short, "v(out)": crrc(short, normal, 0.418), "v(xdut.csa_out)": np.full_like(short, 1.29)})
+
+
+def test_leak_step_back_when_the_csa_returns(tmp_path):
+    leak_step_case(tmp_path)
+    code, figures, _ = run(tmp_path, "leak_step")
+    assert code == 0
+    assert figures["back_ms"] == [pytest.approx(29.2, abs=0.025)]
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.2])
+def test_leak_step_back_set_by_a_late_pulse(tmp_path, ratio):
+    # the pulse at 60.5 ms holds the channel out for the 1 ms of its own excursion
+    leak_step_case(tmp_path, ratios={12: ratio})
+    code, figures, _ = run(tmp_path, "leak_step")
+    assert code == 0
+    assert figures["back_ms"] == [pytest.approx(60.5, abs=0.025)]
+
+
+@pytest.mark.parametrize("csa_back, low, back", [(80.2e-3, 8, 79.2), (20.2e-3, 14, 70.5)])
+def test_leak_step_back_takes_the_later_of_csa_and_pulse(tmp_path, csa_back, low, back):
+    leak_step_case(tmp_path, csa_back=csa_back, ratios={low: 0.8})
+    _, figures, _ = run(tmp_path, "leak_step")
+    assert figures["back_ms"] == [pytest.approx(back, abs=0.025)]
+
+
+def test_leak_step_without_a_disturbance_is_back_at_once(tmp_path):
+    leak_step_case(tmp_path, csa_back=1e-3)
+    _, figures, _ = run(tmp_path, "leak_step")
+    assert figures["back_ms"] == [pytest.approx(0.0)]
+
+
+@pytest.mark.parametrize("case", [{"csa_back": 1.0}, {"ratios": {29: 0.8}}])
+def test_leak_step_never_back_reports_the_record_length(tmp_path, case):
+    leak_step_case(tmp_path, **case)
+    code, figures, _ = run(tmp_path, "leak_step")
+    assert code == 0
+    assert figures["back_ms"] == [pytest.approx(148.0)]
+
+
+def test_leak_step_without_a_normal_pulse_reports_the_record_length(tmp_path):
+    leak_step_case(tmp_path)
+    short = np.linspace(0, 5e-6, 2501)
+    write(tmp_path, "leak_reference.txt", {"time": short, "v(out)": np.full_like(short, 0.418), "v(xdut.csa_out)": np.full_like(short, 1.29)})
+    code, figures, _ = run(tmp_path, "leak_step")
+    assert code == 0
+    assert figures["back_ms"] == [pytest.approx(148.0)]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("garbled", "not a number"),
+    ("short", "record ends"),
+    ("no reference", "leak_reference.txt"),
+    ("no plan", "leak_step_plan.txt"),
+    ("plan without spacing", "no spacing"),
+])
+def test_leak_step_broken_inputs_fail(tmp_path, damage, message):
+    leak_step_case(tmp_path, end=100e-3 if damage == "short" else 149e-3)
+    if damage == "garbled":
+        lines = (tmp_path / "leak_step.txt").read_text().splitlines()
+        lines[700] = lines[700].replace("e", "x", 1)
+        (tmp_path / "leak_step.txt").write_text("\n".join(lines) + "\n")
+    elif damage == "no reference":
+        (tmp_path / "leak_reference.txt").unlink()
+    elif damage == "no plan":
+        (tmp_path / "leak_step_plan.txt").unlink()
+    elif damage == "plan without spacing":
+        (tmp_path / "leak_step_plan.txt").write_text(LEAK_PLAN.replace("spacing = 0.005\n", ""))
+    code, figures, error = run(tmp_path, "leak_step")
+    assert code != 0
+    assert "back_ms" not in figures
+    assert message in error
 
 
 def pulse_case(folder, peak=0.78, baseline=0.418, csa=1.29):

@@ -89,7 +89,7 @@ def test_instances_sum_their_sources():
         ("xdut.xcsa.xinput.msky130_fd_pr__pfet_01v8_lvt", "1overf", "input_flicker"),
         ("xdut.xcsa.xmirror.msky130_fd_pr__nfet_01v8", "id", "feedback"),
         ("xdut.xcsa.xcf_switch_p.msky130_fd_pr__pfet_01v8", "id", "feedback"),
-        ("xdut.xcsa.xbleed_limit3.msky130_fd_pr__nfet_01v8", "id", "feedback"),
+        ("xdut.xcsa.xdrain_feed_copy3.msky130_fd_pr__nfet_01v8", "id", "feedback"),
         ("xdut.xcsa_bias.xvrefk_shift.msky130_fd_pr__pfet_01v8", "id", "feedback"),
         ("xdut.xcsa.xsource.msky130_fd_pr__pfet_01v8", "id", "feedback"),
         ("xdut.xcsa.xfreeze_n.msky130_fd_pr__nfet_01v8", "id", "feedback"),

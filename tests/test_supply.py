@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from posts import last_values, run_post, write_record
 from shaping import WaveformError
 from shaping.supply import PULSE_SPAN, band_return, charge_per_volt, doubling_density, step_response
 
@@ -46,6 +47,18 @@ def test_step_excursion_starts_after_the_pulse():
     figures = step_response(time, value, 20e-6, 560e-6)
     assert figures.extreme_time + PULSE_SPAN > 40e-6
     assert abs(figures.excursion) < 1e-6
+
+
+def test_step_rise_counts_from_the_final_level():
+    time, value = step_record(extreme=-0.3, shift=2e-3, spur=5e-3, spur_at=300e-6)
+    figures = step_response(time, value, 20e-6, 560e-6)
+    assert figures.rise == pytest.approx(5e-3, rel=1e-3)
+    assert figures.rise_time == pytest.approx(300e-6, abs=0.1e-6)
+
+
+def test_step_rise_ignores_a_dip():
+    figures = step_response(*step_record(shift=0.0, spur=-6e-3), 20e-6, 560e-6)
+    assert figures.rise == pytest.approx(0.0, abs=1e-6)
 
 
 def test_step_record_too_short_fails():
@@ -130,10 +143,7 @@ def test_doubling_density_needs_noise():
 # the post-script on the supply_ac records
 
 def write(folder, name, columns):
-    names = list(columns)
-    data = np.column_stack([columns[key] for key in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in data]
-    (folder / name).write_text("\n".join(lines) + "\n")
+    write_record(folder, name, columns)
 
 
 def ac_case(folder, cd=4e-12, per_fc=0.02):
@@ -150,18 +160,8 @@ def ac_case(folder, cd=4e-12, per_fc=0.02):
 
 
 def run_ac(folder):
-    done = subprocess.run(
-        [sys.executable, str(SUPPLY), "ac"],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in done.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = (part.strip() for part in line.split("="))
-            figures[name] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_post(SUPPLY, folder, "ac", vdd=None)
+    return code, last_values(figures)
 
 
 def test_ac_post_reads_charge_and_enc(tmp_path):
@@ -193,18 +193,8 @@ def test_ac_post_with_a_missing_sweep_fails(tmp_path):
 # the post-script on the supply_step records
 
 def run_step(folder):
-    done = subprocess.run(
-        [sys.executable, str(SUPPLY), "step"],
-        env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in done.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = (part.strip() for part in line.split("="))
-            figures[name] = float(value)
-    return done.returncode, figures
+    code, figures, _ = run_post(SUPPLY, folder, "step")
+    return code, last_values(figures)
 
 
 def step_case(folder, per_mv=-4.0, per_fc=0.02, rise_peak=-0.4, late_ratio=0.95):
@@ -247,6 +237,8 @@ def test_step_post_reads_charge_clipping_and_ratio(tmp_path):
     assert figures["after_step_excursion_fall_mv"] < 0.01
     assert figures["long_excursion_rise_mv"] == pytest.approx(8.0, rel=1e-3)
     assert figures["csa_return_rise_ms"] == pytest.approx(1.18, abs=1e-3)
+    assert figures["long_hit_bump_rise_mv"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["long_hit_bump_rise_at_ms"] == pytest.approx(1.4, abs=1e-3)
 
 
 def test_step_post_with_a_missing_record_fails(tmp_path):

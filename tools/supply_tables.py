@@ -34,6 +34,10 @@ STEP_FIGURES = (
     "csa_return_rise_ms",
     "long_excursion_fall_mv",
     "csa_return_fall_ms",
+    "long_hit_bump_rise_mv",
+    "long_hit_bump_rise_at_ms",
+    "long_hit_bump_fall_mv",
+    "long_hit_bump_fall_at_ms",
 )
 AC_FIGURES = (
     "center_khz",

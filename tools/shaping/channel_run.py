@@ -80,7 +80,7 @@ def channel_deck(setup, title, params, control):
         ".param strobe_at=1u exact_charge=0",
     ]
     lines += [f".param {name}={value}" for name, value in params.items()]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     lines += control + [".endc", ".end", ""]
     return "\n".join(lines)
 

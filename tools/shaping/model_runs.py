@@ -33,7 +33,7 @@ def _deck(title, includes, elements, params, control):
     lines = [f"* {title}"] + [f'.include "{path}"' for path in includes]
     lines += [f'.include "{FIXTURE}"', ""] + elements + [""]
     lines += [f".param {name}={value}" for name, value in params.items()]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 

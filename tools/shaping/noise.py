@@ -26,8 +26,8 @@ GROUPS = (
 # leakage feedback of the CSA: pair, held mirror, hold aids and their windows, Cf switches
 FEEDBACK = {
     "xcsa": re.compile(
-        r"^x(pair_|sub_|fold_|source$|source_diode$|freeze|park$|mirror$|hold_|timer_|hg_|power_on_|"
-        r"window_|rail_|railed_|low_|high_b_|set_|expired|kick|bleed|boost|fast_|refill_|cf_switch_|cf_park$)"
+        r"^x(pair_|sub_|fold_|source$|source_diode$|freeze|park|mirror$|hold_|timer_|hg_|power_on_|"
+        r"window_|rail_|railed_|low_|high_|high$|set_|expired|rearm|drain|floor|keep_|refill|cf_switch_|cf_park$)"
     ),
     "xcsa_bias": re.compile(r"^x(in_replica|vrefk_|out_shift|out_lift|headroom_|hold_ground_)"),
 }
@@ -160,3 +160,56 @@ def parallel_noise_enc(current, frequency, transfer, per_electron):
     if not np.all(np.isfinite(power)) or not per_electron > 0:
         raise WaveformError("the transfer or the peak per electron is not usable")
     return math.sqrt(float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2))) / per_electron
+
+
+# The feedback network at 10 nA by path, for the datasheet's trace. Each source goes to the
+# first row whose block, instance and part match; part None matches every part. The start-up
+# clamp sits on in but belongs to csa_other in GROUPS, so the trace covers the feedback group
+# and that one device.
+TRACE = (
+    ("mirror_thermal", "held mirror, channel thermal", "xcsa", r"xmirror$", ("id",)),
+    ("mirror_flicker", "held mirror, 1/f", "xcsa", r"xmirror$", ("1overf",)),
+    ("mirror_other", "held mirror, gate and body", "xcsa", r"xmirror$", None),
+    ("source_line", "15 MOhm source line", "xcsa_bias", r"xhold_ground_degen$", None),
+    ("line_base", "base of the line (1 uA leg, 0.1 V resistor)", "xcsa_bias", r"xhold_ground_(leg|base)$", None),
+    ("references", "pair gate references (shifters, lifts, headroom trim)", "xcsa_bias", r"x", None),
+    ("hold_pair", "hold node: pair out and sub units", "xcsa", r"xpair_(out\d+|sub)$", None),
+    ("hold_sub", "hold node: sub mirror", "xcsa", r"xsub_", None),
+    ("hold_freeze", "hold node: freeze switch and park", "xcsa", r"x(freeze_[np]|park|park_limit)$", None),
+    ("hold_keeper", "hold node: keeper and its replicas on the base", "xcsa", r"xkeep_", None),
+    ("hold_drain", "hold node: drain pair", "xcsa", r"xdrain(_(tail|switch|off|out|ref|low_diode|low_mirror|high_diode))?$", None),
+    ("hold_refill", "hold node: refill", "xcsa", r"xrefill", None),
+    ("source_branch", "pair source branch and its fold into in", "xcsa", r"x(pair_source\d+|fold_diode|fold_mirror|source_diode|source)$", None),
+    ("in_floor", "in: floor clamp", "xcsa", r"xfloor", None),
+    ("in_drain_feed", "in: drain feed", "xcsa", r"xdrain_feed", None),
+    ("in_low_sense", "in: low sense", "xcsa", r"xlow_(sense|diode|copy|sink)$", None),
+    ("in_cf_switch", "in: Cf switches and plate park", "xcsa", r"xcf_", None),
+    ("in_clamp", "in: start-up clamp", "xcsa", r"xclamp$", None),
+    ("rest", "timers, flags and logic", None, None, None),
+)
+
+
+def trace_feedback(sources, rows=TRACE):
+    """{row: V rms} of the feedback group and the start-up clamp, every source of a row in quadrature.
+
+    A feedback source that no named row takes falls to the last row, whose block is None.
+    """
+    compiled = [(name, block, re.compile(pattern) if pattern else None, parts) for name, _, block, pattern, parts in rows]
+    if compiled[-1][1] is not None:
+        raise WaveformError("the last trace row must take what the others leave")
+    power = {name: 0.0 for name, *_ in compiled}
+    for (device, part), value in sources.items():
+        path = device.split(".")
+        if path[0] != "xdut" or len(path) < 3:
+            continue
+        feedback = group_of(device, part) == "feedback"
+        for name, block, pattern, parts in compiled:
+            if block is None:
+                if feedback:
+                    power[name] += value * value
+                break
+            if path[1] == block and pattern.match(path[2]) and (parts is None or part in parts):
+                if feedback or name == "in_clamp":
+                    power[name] += value * value
+                break
+    return {name: math.sqrt(value) for name, value in power.items()}

@@ -22,6 +22,8 @@ class StepFigures:
     excursion: float
     excursion_time: float
     shift: float
+    rise: float
+    rise_time: float
 
 
 def step_response(time, value, step_at, until):
@@ -30,7 +32,8 @@ def step_response(time, value, step_at, until):
     The baseline is the mean over the BASELINE_SPAN before the step. The extreme is the
     signed largest excursion from it within PULSE_SPAN of the step. The excursion is the
     largest one from PULSE_SPAN after the extreme until `until`, signed, and the shift is
-    the mean over the last BASELINE_SPAN before `until`, less the baseline.
+    the mean over the last BASELINE_SPAN before `until`, less the baseline. The rise is the
+    largest excursion of hit polarity (out above that final level) in the same span, or 0.
     """
     time, value = checked_record(time, value)
     if until <= step_at + PULSE_SPAN + BASELINE_SPAN:
@@ -60,6 +63,7 @@ def step_response(time, value, step_at, until):
 
     tail = (time >= until - BASELINE_SPAN) & (time < until)
     shift = float(np.mean(value[tail])) - baseline
+    highest = int(np.argmax(after))
     return StepFigures(
         baseline=baseline,
         extreme=extreme,
@@ -67,6 +71,8 @@ def step_response(time, value, step_at, until):
         excursion=float(after[largest]),
         excursion_time=float(time[quiet][largest]),
         shift=shift,
+        rise=max(float(after[highest]) - shift, 0.0),
+        rise_time=float(time[quiet][highest]),
     )
 
 

@@ -30,15 +30,34 @@ in one place:
 
 | Row | Contents |
 |---|---|
-| pair | the source fold (xsource, xsource_diode, xfold_mirror, xfold_diode), then the nine pair units of 0.5 x 4 um, ordered out, source, out, source, sub, source, out, source, out, all in wells on ktail, then the refill and boost devices, also on ktail, and the fast pair; every device on ktail, out_shifted, vrefk and source_fold sits in this one row, so each of those nets is a single track |
-| sub mirror | four sub_mirror units with sub_diode in the middle |
-| hold drive | the freeze switch and park device, the rest of the fast hold drive, the bleed with its five limiters as one stack, the boost switch, sink, diode and off device |
-| timers and flags | timer bias, the hg timer's set and sink, rail sense and rail sink, the low sense with its mirror and sink |
-| logic | the window, hg window and bleed gates, railed and the edge inverters |
-| freeze | the freeze timer's set capacitor and sink, the three kick capacitors (5 x 5 um) with their sinks, kick_b, the kick device and the freeze gates |
-| stacks (five rows) | the power-on stack of 24 sinks of 1 x 20 um in two rows, the freeze stack of 32 in three; the rows meet on trunks |
-| mirror (ten rows) | 100 fingers of 1 x 20 um, ten to a row |
-| MIM (two rows) | C_K as 36 units of 30 x 30 um on hold in columns of three to vss, then the power-on timer's three units, the freeze timer's two and the hg timer's one, each with its top plate on vdd |
+| pair | the source fold (xsource, xsource_diode, xfold_mirror, xfold_diode), the nine pair units of 0.5 x 4 um ordered out, source, out, source, sub, source, out, source, out, each in its own well on ktail, then the sub mirror (four units with xsub_diode in the middle) and xsub_off, xpark_limit and xpark, the freeze switches, xrefill with xrefill_limit, and the hold drain pair with its tail, switch and off device |
+| drain and floor | the drain pair's mirrors and xdrain, the four feed copies as one stack, xdrain_feed_diode and xdrain_feed, the floor source and replica, then xfloor between the four refill copies (all 8 x 4 um), xrefill_diode and xrefill_off |
+| keeper and flags | the keeper amplifier and its diode, the held mirror (one nfet_01v8_lvt of 10 x 2 um) in the middle of its ten replicas of the same size, rail sense and sink, the low sense with its mirror and sink |
+| logic | the power-on and hg window inverters, the window gate and window_b, railed, the edge inverters (low_b, high_b, high, low_buf), the hold_cut gate with its inverter and the sub_cut gate |
+| freeze | the set kick MIMs (10 x 10 um on high and low_buf), set_b and the freeze timer's set device, the expired chain, the freeze gate, then the re-arm MIM on expired, rearm_b and xrearm |
+| kick sinks | the set_high, set_low and rearm_kick stacks, four sinks of 1 x 20 um each |
+| timers | the timer bias, the hg timer's set device and its stack of 8 |
+| keeper reference | the stack of ten keep_source devices and the keeper's tail, all 1 x 20 um |
+| stacks (four rows) | the power-on stack of 24 sinks of 1 x 20 um and the freeze stack of 16, two rows each, joined on trunks |
+| MIM (two rows) | C_K as 36 units of 30 x 30 um on hold in columns of three to vss, then one unit each for the power-on, freeze and hg timers with the top plate on vdd |
+
+Every device on ktail, source_fold, sub_gate, hold_feed, out_shifted and vrefk sits in
+the pair row, so each of those nets is one short track with no trunk. Two coupling rules
+set the order of that row:
+
+- hold_feed must not run beside ktail, source_fold or sub_gate. An earlier drawing put
+  8.5 fF from hold_feed to ktail and about 4 fF to each of the other two, which made a
+  false hit when a freeze ended.
+- ktail carries a fraction of a nA, and its wells and wiring set a pole of the slow loop,
+  so it must stay small. The pair units get no dummies, and no other device sits on ktail.
+
+ktail therefore takes the lowest track of the band, where its straps cross no other
+track, and hold_feed runs between vss and vdd (the `rank` table). The pair units are
+mirrored so that neighbours face each other with ktail, and a 4 um gap is left at the
+two places where an out unit's hold_feed side would face a source unit. The sub mirror
+units have hold_feed on the side away from their gate strap. What is left comes
+mostly from within the units. Extracted alone, an out unit holds 0.15 to 0.23 fF between
+its drain and ktail, and a sub mirror unit 0.1 fF between its drain and its gate.
 
 The hold node is labelled in the top cell although it is no port, so the extracted netlist
 keeps its name and a bench can set it (`.ic v(xdut.xcsa.hold)`).
@@ -65,10 +84,8 @@ reached through short metal1 stubs.
 ## Extraction
 
 Magic extracts res_high_po under width-named models (sky130_fd_pr__res_high_po_0p35,
-_2p85), one device per segment, and every finger as its own device; netgen merges them
-before matching. The held mirror is therefore 100 devices in the extracted netlist, each
-with its own drain junction on in. The channel is simulated with a gmin of 1e-14 S for that
-reason (see the channel's sign-off configuration).
+_2p85), one device per segment, and every finger as its own device, and netgen merges
+them before matching. The held mirror is one device, and so is each of its replicas.
 
 Magic also counts metal4 over a MIM's bottom plate as coupling in addition to the MIM
 itself, about 0.1 fF/um2 (4.8 fF on a 100 fF unit, about 80 fF on each C_K unit). The Cf units are
@@ -77,16 +94,21 @@ drawn with their top contact over 20 % of the plate, which brings this to 1.7 fF
 ## Results
 
 Sign-off run `signoff run signoff/csa.toml` on 2026-12-24: DRC clean in KLayout and
-Magic, LVS matched (469 extracted devices, every finger and resistor segment its own,
-16 ports), 8.9 pF of extracted wiring capacitance, cell 328 x 655 um (214,600 um2). The
-planted fault mirror_row_source_to_vss is caught by LVS. The row simulates the extracted
-core with csa_bias and bias as schematics and the shaper as its load:
+Magic, LVS matched (276 devices after merging, 405 in the extracted netlist, 16 ports),
+7.9 pF of extracted wiring capacitance, cell 329 x 586 um (192,750 um2). The planted
+fault keeper_diode_source_to_vss, which draws the keeper diode's source to vss instead
+of hold, is caught by LVS. The row simulates the extracted core with csa_bias and bias as
+schematics and the shaper as its load:
 
 | Corner | CSA output step (mV/fC) |
 |---|---|
-| tt | 10.02 |
-| ss_cold | 8.70 |
-| ff_hot | 11.03 |
+| tt | 9.92 |
+| ss_cold | 8.64 |
+| ff_hot | 10.94 |
+
+The step is about 1% under that of the previous drawing (10.02 mV/fC at tt). This is what
+the extra coupling between in and out accounts for, 5.3 fF against 4.2 fF, since the new
+discharge path has more devices on both (the floor clamp among them).
 
 Cf is drawn as an 87 fF unit because the drawn core adds feedback capacitance that the
 schematic does not hold: about 8 fF between the input side (in, and cf_low_plate, which the
@@ -95,8 +117,20 @@ extracted capacitors net by net in the channel's pulse deck at tt. The tracks ar
 that the input side and the output side lie at opposite ends of every band, and neighbouring
 switches face each other with the same net.
 
-The feedback pair's nodes carry sub-nA currents, so their wiring sets poles of the slow loop.
-On the extracted core ktail holds about 83 fF of wiring and well capacitance, and the 4 fC
-decay at high gain and 10 nA overshoots 14% at ss_cold and ff_hot, against 5% on the
-schematic (`signoff sim signoff/channel.toml leakage --at hg=1`, 2026-12-24). The pair row
-therefore has no dummies, and the refill and boost devices sit right beside the pair units.
+Coupling in the pair row, from the extracted netlist (build/signoff/csa/netlists/csa.spice):
+
+| Capacitance | fF |
+|---|---|
+| hold_feed to ktail | 1.09 |
+| hold_feed to source_fold | 0.76 |
+| hold_feed to sub_gate | 1.35 |
+| ktail to vss | 31.8 |
+| ktail to vdd | 0.004 |
+| ktail in all | 59.1 |
+
+Of ktail's total, 31.8 fF is to vss (about 3 fF for each pair unit's well) and 22.6 fF is
+to the pair's gates (vrefk and out_shifted), most of it within the generator cells. The
+previous drawing held 83 fF on ktail, with the refill and boost devices in the pair row,
+and there the 4 fC decay at high gain and 10 nA overshot 14% at ss_cold and ff_hot. On this
+drawing the worst overshoot is 11.1% (ff_hot, high gain; `signoff run signoff/channel.toml`
+at e42c615, 2026-12-24).

@@ -469,6 +469,34 @@ since its operating point is already the settled state. The powerup and escape r
 200 ms, with 50 us steps after the start. The overload record ends with its check pulse at
 12 ms and takes 5 us steps.
 
+The clean-clone CI run of commit 5a7d518 (2026-12-24) stopped the overload bench at ff_hot,
+low gain, 10 nA, a charge of the opposite sign: its 12 ms record again held two equal time
+stamps at ten digits, though the same run in the working tree had read it. Writing 15 digits
+in the escape bench alone had fixed the symptom and not its cause. Every bench deck and every
+deck that the tools write now sets 15 digits, and the record check still refuses equal time
+stamps.
+
+## The planted layout fault after a refactor of the script
+
+The clean-clone run of `.ci/run` on commit 5b60e07 (2026-12-24) failed signoff/csa.toml:
+the planted patch tests/faults/keeper_diode_source_to_vss.patch no longer applied, because
+a procedure that places the keeper replicas among their copies had replaced the loop in its
+context lines. The script's change kept the GDS the same (klayout's layout compare), and the
+check that it broke is the one that proves LVS catches the fault. The patch is rebased onto
+the script as it is, and it still makes LVS fail (`signoff run signoff/csa.toml --only
+faults`). A change to layout/csa.tcl is now followed by that run before it is committed.
+
+## The direction of a 100 times overload
+
+`make overload-sweep` on the rebuilt path (2026-12-24) lost both low-gain runs at 100 times
+full scale: the overload bench refused them because the CSA output first moved the way of
+the other sign. 20.8 pC in 1 ns pulls in some volts away before the loop answers, and the
+CSA output follows it through Cf for about 0.1 us (0.67 V down for a charge drawn out of in)
+before it rails the right way. The bench took the direction from the first sample 100 mV
+away. It now takes it from the mean swing over the first 20 us, which a deck with the wrong
+sign still fails (tests/test_measure.py). The same dip reaches out as a false pulse of
+0.47 V, which the datasheet gives with the sweep.
+
 ## Junction gmin on the extracted held mirror
 
 With the channel's rows on the extracted core, the pulse bench at tt, high gain, no leakage
@@ -533,3 +561,111 @@ it cannot measure, and the fault is judged on the peak_ratio row. The next clean
 f68fdb1) failed the same way at ff_cold, high gain, where the patched output was still rising
 at the record's end. An unfinished pulse now counts as no pulse too, and every one of the ten
 patched runs of that CI run, posted again, gives a peak ratio of 0 to 0.008 against 0.9.
+
+## The discharge path at its transitions
+
+The discharge path of the section above met every row, but its timers and aids did the wrong
+thing at transitions that no row reached: a freeze released with hold_feed jumping from vss to
+the hold voltage put about 6 fC into in through ktail and the source branch (a bump of hit
+polarity of 25 to 34 mV after an overload of the other sign), the re-arm at the end of a freeze
+was a coupled kick from a timer edge of half a millisecond and did not fire, and the fast hold
+drive answered a full-scale hit inside its window by moving the hold node 15 mV and ringing.
+A leakage step left the channel unusable for 107 ms (0 to 10 nA) and 210 ms (10 to 0 nA), and
+on the schematic a hit just before the power-on window closed left the hold node 7 mV high, so
+the CSA railed and froze again.
+
+The path is now built from clamps and aids whose currents shrink as the hold node nears its
+balance:
+
+- A floor clamp from in to out, whose gate copies a 50 nA replica to vss, holds the CSA output
+  over about 0.15 V while the sink is too weak. It carries exactly the shortfall, so in keeps
+  its level and stores no charge, and it dumps the charge of an overload of hit sign in tens
+  of microseconds. Inside a window the refill gives the hold node four times that current.
+- Inside a window a second pair drains the hold node by four times the excess of its
+  reference side and feeds a quarter of it into in, so the hold node falls toward its balance
+  while out stays near its own. It does nothing while out sits under its balance, so a hit
+  inside a window moves the hold node no more than outside it.
+- A keeper OTA holds the hold node over the level at which the mirror would sink a quarter of
+  its current without leakage, from ten replicas on the line's base, so an empty hold node is
+  refilled in milliseconds at zero leakage.
+- A freeze above the range only cuts the sub mirror, so hold_feed never jumps. A freeze below
+  it opens the gate and parks hold_feed through a 12 nA limit.
+- The freeze timer is set by an edge of either flag and runs about 15 ms. A sharp edge of
+  expired, through three inverters, kicks the power-on window open while out is still out of
+  range. The hg window lasts about 5 ms.
+
+Attempts that did not work, each on scratch runs of the schematic at tt and then at every
+corner (probe decks of the overload, leakage step, toggle, escape and powerup benches, and DC
+sweeps of the leakage from 0 to 12 nA at ss_cold, 2026-12-24):
+
+1. A re-arm as a level (out of range while the timer has run out) into the power-on timer, and
+   later straight into the window, left the operating point of most decks to a transient
+   start: at DC the aids were then wired to the range flags. The re-arm is an edge again.
+2. A fast drive acting only while out was out of range ran a limit cycle between the two
+   rails, and a 0 to 10 nA step was back only after 88 ms at tt.
+3. A bottom clamp from in to out as a plain diode (nfet 0.5/10) lost 2.8% of a 40 fC peak at
+   ff_hot (INL 0.95%), because there a full-scale hit takes out 0.57 V under in. The floor clamp
+   is referenced to vss instead.
+4. A top aid from a copy of the start-up clamp current also copied the charge that in takes
+   back as it recovers, and drained the hold node past its balance. A ceiling clamp
+   referenced to vdd leaked from in into out at ff_hot, where in sits 0.3 V under vdd, and cut
+   the peak by 7 to 10%. A bleed of 20 nA on the rail flag overshot at 1 nA, and the toggle
+   ratio at high gain with 1 nA was 0.44 to 0.67. The drain with its feed into in replaced all
+   three.
+5. A refill of eight times the clamp current into ktail latched: once the hold node reached
+   ktail the out units conducted backwards and the refill went through the source branch into
+   in. It now goes into hold_feed through one device limited to about 6 nA.
+6. Eight refill devices with their wells at vdd on hold_feed, with gmin at 1e-14 S, moved the
+   gmin stepping path and left several operating points to transient starts. The gain is in
+   the copies, and gmin is the default 1e-12 S, since the mirror is one device.
+7. A Schmitt trigger for expired, a drain pair left floating while off, and a floor clamp
+   switched off outside windows each made the DC sweep at ss_cold fail at some leakage values
+   (29 of 98 points with all of them). With three inverters, a pull-down on the pair and the
+   clamp always on, none failed.
+8. A kick from a 5 x 5 um unit onto a 2.4 nA sink lasted about 20 us, shorter than the 50 us
+   steps of the escape record, and at ff_hot the window never opened (escape 129 ms). The
+   kicks are 10 x 10 um units onto stacks of four.
+9. One kick from railed missed the escape start, where railed never fell between the two
+   flags. Each flag now has a kick node of its own.
+10. A low_sense of 0.5/20, meant to keep full-scale hits at ff_hot under the low flag, put
+    85 fF of gate charge between in and out and gave INL of 1.56% at ff_hot. low_sense is 0.5/1
+    again, and its threshold is 25 nA instead of 2.4 nA.
+11. With the park device straight to vss, the gate and the park overlapped on a slow edge of
+    the low flag and drained 20 mV from the hold node at ff_cold, high gain, 10 nA, after an
+    overload, and the check pulse came 7% of normal. The park is limited to 12 nA.
+12. With the feed equal to the whole excess, the feed loop oscillated at about 25 kHz at
+    ff_hot with no leakage, and a 0.7 ms hg window closed before the hold node had landed.
+13. Five keeper replicas left the keeper level under 1 mV below the balance at ff_hot, high
+    gain. Ten replicas leave 11 mV there and 33 to 45 mV at the other corners.
+14. The keeper replicas on hold_ground added capacitance there and raised the feedback
+    network's noise at 10 nA from 278 to 308 e (tt, 4 pF). They sit on the line's base,
+    hold_base, which is now a port of csa.
+
+## Noise of the held mirror at 10 nA
+
+At 10 nA the feedback network added 602 e at 4 pF against the 323 e of 2qI through this
+channel (tt, schematic, high gain, code 6). Traced by instance, the mirror's channel noise
+gave 590 e, its source line 104 e and the pair's source branch 58 e. The mirror was 2000 um2,
+and its channel charge with the 0.5 pF filter on hold_ground let hold_ground follow the
+noise in band, so the 15 MOhm line degenerated only below about 18 kHz.
+
+The mirror is now one nfet_01v8_lvt of 10/2 with nothing on hold_ground but the line's own
+capacitance, and the network gives 278 e at tt (281 at ff_hot, 303 at ss_cold) against
+2qI of 323, 316 and 331 e. Neighbours tried, each on the schematic at tt (noise) and tt,
+ss_cold and ff_hot (hold levels): 1/20 without the capacitor gave 294 e but left hold only
+1 mV under ktail at the bottom of a full-scale hit at ss_cold with 10 nA; 2/20 and 1/40 were
+alike; 10/2 with 10 or 12 MOhm lines had more headroom but raised the slow loop's overshoot;
+and 10/2 without the 0.1 V base left the operating point at ss_cold, high gain, no leakage to a
+transient start.
+
+## Edge grids that did nothing, and the leakage step's operating point
+
+The grids of 10 ns edges in the overload, repeat and toggle decks were pulses of zero width,
+and ngspice dropped every edge after the first, so the records near each pulse kept the
+solver's own steps (49 samples in 3 us, at most 0.43 us apart, around the toggle pulse at tt).
+The leakage step deck had thirty working bursts of edges, one at each pulse, and with them the
+operating point of its reference run at ff_cold, high gain, 10 nA fell back to a transient
+start on the extracted core in the sign-off run of e42c615, so that row read 148 ms. Without
+the bursts both operating points at ff_cold converge at once and the first pulse before the
+step reads 1.0025 of normal (tt), which a 10% window does not notice. Every grid is removed.
+The toggle ratio at tt, high gain, no leakage moved from 0.9925 to 0.9901 (schematic).
