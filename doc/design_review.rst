@@ -199,7 +199,7 @@ of that reading.
        (benches/supply_step.sp and benches/supply_ac.sp): 4.4 fC per mV at 4 pF and
        20.6 fC per mV at 20 pF, and the supply noise that doubles the ENC. After a
        10 mV step, five times full scale at 20 pF, out's late rise of hit polarity is
-       at most 4.5 mV (run of 2026-12-24 on the circuit of commit 655bc48).
+       at most 4.5 mV (run of 2026-12-24 on the circuit of commit 655bc48, which did not land; its work is in 9ae7a61).
    * - N5
      - minor
      - At 10 nA the held mirror adds shot noise equal to the detector's, about 340 e at
@@ -211,7 +211,7 @@ of that reading.
        mirror rebuilt as one lvt device on a 15 MOhm source line, the feedback adds 246
        to 307 e at 10 nA, below the 315 to 331 e of 2qI through the channel, and the
        datasheet traces it path by path (run of 2026-12-24 on the circuit of commit
-       655bc48).
+       655bc48, which did not land; its work is in 9ae7a61).
    * - N6
      - minor
      - The trim range had little room at its slow end: ss_hot picked code 0 at 4 pF,

@@ -133,4 +133,4 @@ to the pair's gates (vrefk and out_shifted), most of it within the generator cel
 previous drawing held 83 fF on ktail, with the refill and boost devices in the pair row,
 and there the 4 fC decay at high gain and 10 nA overshot 14% at ss_cold and ff_hot. On this
 drawing the worst overshoot is 11.1% (ff_hot, high gain; `signoff run signoff/channel.toml`
-at e42c615, 2026-12-24).
+at e42c615 (not landed; its work is in 9ae7a61), 2026-12-24).

@@ -13,9 +13,11 @@ CSA core, or the Verilog-A model.
 
 The results table, the production trim's figures on the transistors and the layout come
 from the clean-clone sign-off run named in Results. The other sections come from the
-datasheet runs (make targets) named in each. The netlists have not changed since commit
-655bc48, the earliest that a run names, and the layout script draws the same GDS (klayout's
-layout compare of the two, 2026-12-24).
+datasheet runs (make targets) named in each. The runs name the commits that they ran on
+(655bc48, 7d87252, dd314e1 and dab404b). Those commits did not land: their work landed as
+commit 9ae7a61, whose netlists are those of 655bc48, the earliest that a run names, and whose
+layout script draws the same GDS as that of 655bc48 (klayout's layout compare of the two,
+2026-12-24).
 
 The corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, -20
 and 85 C, poly and MIM high), ff_cold and ff_hot (1.9 V, -20 and 85 C, poly and MIM low).

@@ -469,7 +469,7 @@ since its operating point is already the settled state. The powerup and escape r
 200 ms, with 50 us steps after the start. The overload record ends with its check pulse at
 12 ms and takes 5 us steps.
 
-The clean-clone CI run of commit 5a7d518 (2026-12-24) stopped the overload bench at ff_hot,
+The clean-clone CI run of commit 5a7d518 (2026-12-24; not landed, its work is in 9ae7a61) stopped the overload bench at ff_hot,
 low gain, 10 nA, a charge of the opposite sign: its 12 ms record again held two equal time
 stamps at ten digits, though the same run in the working tree had read it. Writing 15 digits
 in the escape bench alone had fixed the symptom and not its cause. Every bench deck and every
@@ -478,7 +478,7 @@ stamps.
 
 ## The planted layout fault after a refactor of the script
 
-The clean-clone run of `.ci/run` on commit 5b60e07 (2026-12-24) failed signoff/csa.toml:
+The clean-clone run of `.ci/run` on commit 5b60e07 (2026-12-24; not landed, its work is in 9ae7a61) failed signoff/csa.toml:
 the planted patch tests/faults/keeper_diode_source_to_vss.patch no longer applied, because
 a procedure that places the keeper replicas among their copies had replaced the loop in its
 context lines. The script's change kept the GDS the same (klayout's layout compare), and the
@@ -665,7 +665,7 @@ and ngspice dropped every edge after the first, so the records near each pulse k
 solver's own steps (49 samples in 3 us, at most 0.43 us apart, around the toggle pulse at tt).
 The leakage step deck had thirty working bursts of edges, one at each pulse, and with them the
 operating point of its reference run at ff_cold, high gain, 10 nA fell back to a transient
-start on the extracted core in the sign-off run of e42c615, so that row read 148 ms. Without
+start on the extracted core in the sign-off run of e42c615 (not landed; its work is in 9ae7a61), so that row read 148 ms. Without
 the bursts both operating points at ff_cold converge at once and the first pulse before the
 step reads 1.0025 of normal (tt), which a 10% window does not notice. Every grid is removed.
 The toggle ratio at tt, high gain, no leakage moved from 0.9925 to 0.9901 (schematic).
