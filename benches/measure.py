@@ -248,24 +248,24 @@ def quiet_figure(time, rise, sign):
     print(f"quiet_mv = {max(float(rise[largest]), 0.0) * 1e3:.4f}")
 
 
-def check_time():
-    path = run_folder() / "overload_check.txt"
+def run_number(name, what):
+    """The one number that the deck wrote to a file of the run folder, and the file's path."""
+    path = run_folder() / name
     try:
-        text = path.read_text().strip()
-        value = float(text)
+        return float(path.read_text().strip()), path
     except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: no check pulse time ({error})") from None
+        raise WaveformError(f"{path}: no {what} ({error})") from None
+
+
+def check_time():
+    value, path = run_number("overload_check.txt", "check pulse time")
     if value <= OVERLOAD_ARRIVAL:
         raise WaveformError(f"{path}: check pulse at {value:g} s, not after the overload")
     return value
 
 
 def overload_sign():
-    path = run_folder() / "overload_sign.txt"
-    try:
-        value = float(path.read_text().strip())
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: no overload sign ({error})") from None
+    value, path = run_number("overload_sign.txt", "overload sign")
     if value not in (1.0, -1.0):
         raise WaveformError(f"{path}: overload sign {value:g}, not 1 or -1")
     return int(value)

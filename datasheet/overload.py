@@ -2,16 +2,14 @@
 """Recovery time against overload for the datasheet, from the log of the overload sweep (make overload-sweep)."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from recovery import parse as parse_log  # noqa: E402
 from supply_tables import TableError, circuit_commit  # noqa: E402
-
-LINE = re.compile(r"^overload (?P<corner>\S+) (?P<params>[^:]+): recover_ms=(?P<value>[^,\s]+)(, quiet_mv=(?P<quiet>[^,\s]+))?(, .*)?$")
-FAILED = re.compile(r"^overload (?P<corner>\S+) (?P<params>[^:]+): (?!recover_ms=)(?P<reason>.+)$")
 
 
 class SweepError(RuntimeError):
@@ -19,23 +17,22 @@ class SweepError(RuntimeError):
 
 
 def parse(text):
+    """{(hg, sign, times): (recover_ms, quiet_mv)} from the log; a failed run is (None, None)."""
+    try:
+        runs = parse_log(text, "overload")
+    except TableError as error:
+        raise SweepError(str(error)) from None
     points = {}
-    for line in text.splitlines():
-        found = LINE.match(line) or FAILED.match(line)
-        if not found:
-            continue
-        params = dict(item.split("=", 1) for item in found["params"].split())
+    for key, found in runs.items():
+        params = dict(key[1:])
         try:
-            key = (int(float(params["hg"])), int(float(params["sign"])), float(params["times"]))
-        except (KeyError, ValueError):
-            raise SweepError(f"a run without hg, sign or times: {line}") from None
-        if "value" in found.groupdict() and found["value"]:
-            quiet = found["quiet"]
-            points[key] = (float(found["value"]), None if quiet is None else float(quiet))
+            point = (int(params["hg"]), int(params["sign"]), params["times"])
+        except KeyError:
+            raise SweepError(f"a run without hg, sign or times: {key}") from None
+        if isinstance(found, str) or "recover_ms" not in found:
+            points[point] = (None, None)
         else:
-            points[key] = (None, None)
-    if not points:
-        raise SweepError("no overload runs in the log")
+            points[point] = (found["recover_ms"], found.get("quiet_mv"))
     return points
 
 
