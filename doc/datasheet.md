@@ -112,7 +112,9 @@ source_label). No schematic holds wire loads, and the csa schematic has Cf at th
 
 ## Production trim
 
-The trim runs once per part, for each gain, at the part's own supply and temperature.
+The trim runs for each gain at the supply and temperature at which the part works, and again
+whenever either has moved, since a code picked at 27 C and held does not keep the peaking time
+within 5% over -20 to 85 C.
 
 1. Load hg (high gain first) and the default code 6, and wait 1 ms.
 2. Inject the test charge with the strobe: 20 fC at high gain (vinj = 0.133 V) or 100 fC at
@@ -150,8 +152,9 @@ The trim covers:
   1.015 us with mismatch at the two trim ends, extracted core).
 - At 20 pF it runs out of range at the slow crossing (ff with high passives at 85 C):
   code 0 leaves 1.207 us at high gain and 1.121 us at low gain (doc/crossings.md). The
-  slow end of the trim therefore covers Cd up to 4 pF at every corner and crossing, and
-  up to 20 pF at the sign-off corners.
+  slow end of the trim covers Cd up to 4 pF at every corner and crossing. At 20 pF and high
+  gain it also runs out of range at ss_hot, where code 0 leaves the peaking time above
+  1.05 us.
 
 ## Charge gain
 
