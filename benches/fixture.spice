@@ -8,9 +8,9 @@ cdet in 0 {cd}
 ileak 0 in dc {leak}
 cload out 0 1p
 
-* supply: flat unless a bench sets supply_start and ramp
-.param supply_start={vdd} ramp=1n
-vsupply vdd 0 pwl(0 {supply_start} {ramp} {vdd})
+* supply: flat unless a bench sets supply_start, supply_end and ramp
+.param supply_start={vdd} supply_end={vdd} ramp=1n
+vsupply vdd 0 pwl(0 {supply_start} {ramp} {supply_end})
 
 * reference current and injection level from the bench
 biref vdd ibias i = 10u * min(max(v(vdd) / {vdd}, 0), 1)

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from shaping import NoPulseError, WaveformError, inl_percent, measure_pulse, read_wrdata  # noqa: E402
+from shaping.ratings import device_stress, flatten, parse_netlist, read_raw, stack_nodes, voltages  # noqa: E402
 
 ARRIVAL = 1.0e-6
 FULL_SCALE = 0.8
@@ -34,6 +35,15 @@ PULSE_AFTER = 50e-6
 CSA_SETTLE = 10e-3
 OUT_SETTLE = 5e-3
 FLAT_SHARE = 0.2
+
+# ratings: nodes that a capacitor kicks, and how many of the worst devices are listed
+KICK_NODES = {
+    "rearm_kick": "xdut.xcsa.rearm_kick",
+    "set_high": "xdut.xcsa.set_high",
+    "set_low": "xdut.xcsa.set_low",
+    "out_foot": "xdut.xcsa_bias.out_foot",
+}
+LISTED = 5
 
 # CSA output band: room for the full-scale step below it and for the PMOS cascode load above it
 CSA_FLOOR = 0.85
@@ -431,6 +441,49 @@ def toggle(_args):
     print(f"toggle_ratio = {peaks['toggle'] / peaks['held']:.5f}")
 
 
+def ratings(_args):
+    """Prints device_v, the largest |Vgs|, |Vgd| or |Vds| of any MOSFET over the record, the lowest
+    voltage of each kick node, and apart from the limit the inner nodes of the long stacks."""
+    folder = run_folder()
+    texts = []
+    for name in ("run.sp", "cells.spice"):
+        try:
+            texts.append((folder / name).read_text())
+        except OSError as error:
+            raise WaveformError(f"{folder / name}: no netlist ({error})") from None
+    mosfets, others = flatten(*parse_netlist(*texts))
+    names, data = read_raw(folder / "ratings.raw")
+    time, table = data[:, 0], voltages(names, data)
+    stacks = stack_nodes(mosfets, others)
+
+    worst = device_stress(mosfets, table, time, skip=stacks)
+    print(f"# {len(mosfets)} MOSFETs over {time[-1] * 1e3:.3f} ms in {time.size} points")
+    for item in worst[:LISTED]:
+        device = item.device
+        print(f"# {device.name} ({device.model}, d {device.drain}, g {device.gate}, s {device.source}): "
+              f"|V{item.pair}| {item.volts:.3f} V at {item.time * 1e6:.3f} us")
+    print(f"device_v = {worst[0].volts:.4f}")
+
+    for label, node in KICK_NODES.items():
+        if node not in table:
+            raise WaveformError(f"ratings.raw: no record of kick node {node}")
+        lowest = int(np.argmin(table[node]))
+        print(f"# {node} lowest at {time[lowest] * 1e6:.3f} us")
+        print(f"{label}_min_v = {table[node][lowest]:.4f}")
+
+    # ngspice splits a long device's channel charge quasi-statically, so when one end of a stack
+    # steps its inner nodes spike by tens of volts for a few ns; they are no real voltage
+    if not stacks:
+        raise WaveformError("no inner node of a long stack in the netlist")
+    missing = sorted(node for node in stacks if node not in table)
+    if missing:
+        raise WaveformError(f"ratings.raw: no record of stack node {missing[0]}")
+    extremes = sorted(((float(np.max(np.abs(table[node]))), node) for node in stacks), reverse=True)
+    for volts, node in extremes[:LISTED]:
+        print(f"# inner stack node {node}: |V| up to {volts:.2f} V, not judged")
+    print(f"stack_inner_v = {extremes[0][0]:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -445,6 +498,7 @@ def main():
     commands.add_parser("leak_step").set_defaults(run=leak_step)
     commands.add_parser("repeat").set_defaults(run=repeat)
     commands.add_parser("toggle").set_defaults(run=toggle)
+    commands.add_parser("ratings").set_defaults(run=ratings)
     args = parser.parse_args()
     try:
         args.run(args)

@@ -31,3 +31,13 @@ def run_post(script, folder, command, vdd="1.8"):
 def last_values(figures):
     """The last value printed for each figure."""
     return {name: values[-1] for name, values in figures.items()}
+
+
+def write_raw(path, columns, flags="real"):
+    """An ngspice binary record of the given vectors, time first."""
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = ["Title: * test record", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
