@@ -389,3 +389,10 @@ row held.
        Operation, Supply, Overload and Model sections of doc/datasheet.md from ``make
        burst``, ``make gain-switch``, ``make sweep`` and ``make supply-step``.
 
+   * - L6
+     - serious
+     - Each freeze start drove rearm_kick to -0.94 V, 2.84 V on a 1.8 V device.
+       A falling hg took out_foot to -0.5 V.
+     - Kick drivers fall through nA limiters. The foot and the freeze gate's inner
+       nodes stay open.
+     - ``device_rating``

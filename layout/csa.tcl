@@ -510,6 +510,15 @@ proc nor2 {w l a b out pull} {
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $b vss vss
 }
 
+# a kick driver: a sharp rise, and a fall through two weak limiters
+proc kick_driver {in out} {
+    global size
+    mos sky130_fd_pr__pfet_01v8 {*}$size(square) 1 $out $in vdd vdd
+    stack sky130_fd_pr__nfet_01v8 {*}$size(weak) $out timer_ngate ${out}_foot vss 3
+    mos sky130_fd_pr__nfet_01v8 {*}$size(logic) 1 ${out}_foot $in vss vss
+    mos sky130_fd_pr__pfet_01v8 {*}$size(logic) 1 ${out}_foot $in vdd vdd
+}
+
 # a long series stack over several rows, from its top device down; the rows
 # meet on trunks
 proc stack_rows {y device w l top gate bottom body count rows inner} {
@@ -628,8 +637,8 @@ proc discharge {y} {
     inverter {*}$size(logic) railed_b railed
     inverter {*}$size(logic) low low_b
     inverter {*}$size(logic) rail_flag high_b
-    inverter {*}$size(logic) high_b high
-    inverter {*}$size(logic) low_b low_buf
+    kick_driver high_b high
+    kick_driver low_b low_buf
     nor2 {*}$size(logic) freeze_b low_b hold_cut hold_cut_pull
     inverter {*}$size(logic) hold_cut hold_cut_b
     nor2 {*}$size(logic) freeze_b high_b sub_cut sub_cut_pull
@@ -651,7 +660,8 @@ proc discharge {y} {
     mos $nmos {*}$size(logic) 1 freeze_b railed freeze_mid0 vss
     mos $nmos {*}$size(logic) 1 freeze_mid0 expired_b freeze_mid1 vss
     mos $nmos {*}$size(logic) 1 freeze_mid1 window_b vss vss
-    mim {*}$size(kick_cap) 1 rearm_kick expired
+    kick_driver expired_c rearm_drive
+    mim {*}$size(kick_cap) 1 rearm_kick rearm_drive
     nand2 {*}$size(logic) railed rearm_kick rearm_b rearm_mid
     mos $pmos {*}$size(switch) 1 power_on_timer rearm_b vdd vdd
     set y [row_end]

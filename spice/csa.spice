@@ -242,10 +242,21 @@ xrailed_n railed railed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * The timer rests run out, so at DC nothing is frozen.
 * Each flag has a kick node of its own, so a swing from one rail to the other, whose two edges
 * come together, still sets the timer.
-xhigh_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhigh_n high high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlow_buf_p low_buf low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlow_buf_n low_buf low_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Only the rising edge of a kick driver is sharp. Its pull-down runs through three 2.4 nA limiters,
+* so the falling edge takes about 0.2 ms and the kick node, which nothing but its weak
+* stack holds, stays within 60 mV of vss. A sharp fall drove that node to -0.9 V at every freeze.
+xhigh_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its off current stays far under the limiters' nA at ff_hot
+xhigh_limit0 high timer_ngate high_stack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_limit1 high_stack timer_ngate high_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_limit2 high_stack2 timer_ngate high_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_n high_foot high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_foot_hold high_foot high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the foot at vdd while the switch is off, so it has a level at DC and no charge to share
+xlow_buf_p low_buf low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_limit0 low_buf timer_ngate low_buf_stack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_limit1 low_buf_stack timer_ngate low_buf_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_limit2 low_buf_stack2 timer_ngate low_buf_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_n low_buf_foot low_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_buf_foot_hold low_buf_foot low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_high_cap set_high high sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xset_high_sink0 set_high timer_ngate set_high_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_high_sink1 set_high_stack1 timer_ngate set_high_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -320,9 +331,16 @@ xsub_off sub_gate sub_cut vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=
 
 * re-arm
 * The rising edge of expired, while out is still out of range, opens the power-on window again.
+* Its kick comes from a driver of its own with the limited fall, since expired must fall fast.
 * The kick node rests at 0 V with no DC path from the edge, so no window is open at DC. A level
 * there instead left the operating point to a transient start at most corners.
-xrearm_cap rearm_kick expired sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrearm_drive_p rearm_drive expired_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_drive_limit0 rearm_drive timer_ngate rearm_drive_stack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_drive_limit1 rearm_drive_stack timer_ngate rearm_drive_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_drive_limit2 rearm_drive_stack2 timer_ngate rearm_drive_foot vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_drive_n rearm_drive_foot expired_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_drive_foot_hold rearm_drive_foot expired_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_cap rearm_kick rearm_drive sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrearm_sink0 rearm_kick timer_ngate rearm_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrearm_sink1 rearm_stack1 timer_ngate rearm_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrearm_sink2 rearm_stack2 timer_ngate rearm_stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

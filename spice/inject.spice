@@ -8,7 +8,7 @@ xmbuf2p strobe_p strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xmbuf2n strobe_p strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * plate to ground, strobe low
-xmgnd plate strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, the plate is re-driven after every edge
+xmgnd plate strobe_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the plate when in falls fast; the plate is re-driven after every edge, so the size costs no charge
 
 * plate to vinj, strobe high
 xmvinjn plate strobe_p vinj vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

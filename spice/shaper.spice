@@ -79,19 +79,29 @@ xmirror_b out_top mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.4
 xcascode_pa mirror vcp mirror_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascode_pb out vcp out_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* bypass gate level
+* The trim inverters drive the bypass gates to bypass_high, not vdd. Ten times full scale into in
+* takes the Rin string as far as 0.17 V below vss at the fast corners, and a gate at 1.9 V would
+* then exceed the 1.95 V rating. Two NMOS diodes near their zero-TC current hold bypass_high at
+* 1.72 to 1.75 V on a 1.9 V supply. On 1.7 V the source leaves saturation and the level sits 40 to
+* 60 mV under vdd.
+xbypass_source bypass_high ishaper vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one more unit of the bias diode, at most 1 uA
+xbypass_limit_a bypass_high bypass_high bypass_mid vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=10 puts 1 uA near the zero-TC point, 1.71 V at tt
+xbypass_limit_b bypass_mid bypass_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size, the pair sets the level
+
 * trim inverters
-xinv_p0 bypass0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+xinv_p0 bypass0 trim0 bypass_high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
 xinv_n0 bypass0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_p1 bypass1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_p1 bypass1 trim1 bypass_high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_n1 bypass1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_p2 bypass2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_p2 bypass2 trim2 bypass_high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_n2 bypass2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_p3 bypass3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_p3 bypass3 trim3 bypass_high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_n3 bypass3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input resistor, segments from the summing node out
 xrin0a sum in1 vss sky130_fd_pr__res_high_po w=0.35 l={in_unit} $ narrowest poly, least capacitance per ohm
-xbypass_in0 sum bypass0 in1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 343 ohm, 0.3 % of the code-0 resistance for all four
+xbypass_in0 sum bypass0 in1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 390 ohm with the gate at bypass_high, 0.3 % of the code-0 resistance for all four
 xrin1a in1 in2a vss sky130_fd_pr__res_high_po w=0.35 l={in_unit}
 xrin1b in2a in2 vss sky130_fd_pr__res_high_po w=0.35 l={in_unit}
 xbypass_in1 in1 bypass1 in2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -106,6 +106,10 @@ doc/failures.md.
 - A keeper holds the hold node over the level at which the mirror would sink a quarter of
   its current without leakage, so an empty hold node refills in milliseconds. Every timer
   node rests at 0 V, so at DC no window is open and nothing is frozen.
+- The kicks that set the freeze timer and re-arm the window come from drivers whose falling
+  edge runs through nA limiters, so a falling edge no longer drives a kick node below vss.
+- The shaper drives its bypass switch gates to about 1.7 V instead of vdd, so an overload that
+  takes the Rin string under vss leaves the switches within the kit's rating.
 - A small sense device lowers the CSA output where the input device leaves little
   headroom (fast and hot).
 - The open 400 fF plate is parked on the input.

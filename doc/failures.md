@@ -669,3 +669,91 @@ start on the extracted core in the sign-off run of e42c615 (not landed; its work
 the bursts both operating points at ff_cold converge at once and the first pulse before the
 step reads 1.0025 of normal (tt), which a 10% window does not notice. Every grid is removed.
 The toggle ratio at tt, high gain, no leakage moved from 0.9925 to 0.9901 (schematic).
+
+## Device voltages over the kit's rating
+
+The kit rates its 1.8 V devices for |Vgs|, |Vgd| and |Vds| up to 1.95 V. The ratings bench
+(device_rating row) reads every MOSFET's terminals through two full-scale hits 18 us apart,
+ten times full scale of either sign, a switch of hg and a 10 us supply ramp to 1.9 V. On the
+circuit of 55544b3 it read 2.84 V at ff_cold, and 46 of its 50 runs were over the rating
+(`signoff sim -j 8 signoff/channel.toml ratings`, extracted core, 2026-12-25):
+
+- At every freeze start the falling edge of expired drove the 10 x 10 um re-arm MIM onto
+  rearm_kick, which only a stack of four 1 x 20 um sinks holds, and the node went to -0.82 to
+  -0.94 V, as far as its drain junction let it. xrearm_b_p1 then had 2.6 to 2.8 V from gate to
+  drain for about 10 us. set_high and set_low, built the same way, went to -0.6 V whenever a
+  flag fell.
+- At the end of a freeze the turning-off middle device of the freeze gate's NMOS stack left
+  both inner nodes at -0.4 V for milliseconds, with 2.3 V across the top device. The inner
+  nodes of the NOR gates' PMOS stacks rose 0.2 to 0.3 V over vdd in the same way.
+- The shaper's bypass switches had their gates at vdd while ten times full scale took the Rin
+  string 0.14 V under vss (2.04 V at ff_hot), and the injection's plate switch saw 1.98 V when
+  in fell by 0.5 V in 1 ns.
+- When hg fell, the output load bank's plate stepped out down by about 1 V in a few ns, and
+  the gate capacitance of xout_shift carried out_foot to -0.4 to -0.5 V while the lift
+  switch's gate sat at vdd (2.12 to 2.30 V). Ten times full scale at low gain carried it to
+  -0.3 V.
+
+Now each kick comes from a driver of its own whose pull-up is 1 x 1 um and whose pull-down
+runs through three 1 x 20 um limiters on timer_ngate, about 1 nA, so the drive falls over a
+few hundred microseconds and the kick nodes stay within 60 mV of vss (ff_hot, ss_hot); the
+rising edge still takes a few ns. While the switch under the limiters is off, a hold device
+keeps its foot at vdd. The shaper drives its bypass gates to bypass_high (1.64 to 1.75 V), and
+the injection's plate switch is 2 um wide.
+
+The device_rating row stays open with its best figure of 2.30 V (`signoff sim -j 8
+signoff/channel.toml ratings` on the final working tree, 2026-12-25). Two faults are not
+mended: the out shifter's foot (2.30 V from gate to source of the lift switch at ff_cold when hg
+falls), and the inner nodes of the freeze gate's NMOS stack (2.30 V at ss_cold at the end of the
+power-on freeze). The inner nodes of the NOR gates' PMOS stacks still reach 2.17 V, window_pull
+2.07 V when hg falls, and the kick nodes 1.96 V at ff_hot.
+
+Attempts on the foot, each on scratch runs of the schematic and the extracted core on
+2026-12-25:
+
+1. 3.6 pF from the foot to vss kept the foot above -0.03 V, but the foot then lags out, the
+   shift device's current falls during every hit, and that current loads out. The CSA step fell
+   from 9.92 to 9.56 mV/fC at tt and from 10.94 to 10.33 mV/fC at ff_hot (csa step bench).
+2. The lift switch's gate bootstrapped from the foot through 1.8 pF and fed from lg through
+   long devices. The gate followed the foot under vss and put 2.7 V on the feed devices, the
+   step still fell to 9.75 mV/fC at tt, and the operating points at ss_cold fell back to
+   transient starts.
+3. The cause of the hg case, the load bank, turned round: its plate to vss, a PMOS switch from
+   out and a long park device, so the plate stays at out's level and out no longer steps. It
+   left the operating point at ff_cold, low gain, to a transient start. A slow gate for the
+   existing switch, through a 1 x 20 um PMOS limiter on timer_gate, put the limiter's floating
+   drain at -2 V during the supply ramp, since ngspice splits a long device's channel charge
+   quasi-statically.
+
+The foot must stay within 50 mV of vss at 1.9 V, so the lift string needs a structure whose
+switch does not sit on nodes that a fast fall of out carries under vss.
+
+Attempts on the kick nodes that did not work:
+
+1. A clamp on each kick node gated by its driver's input. At the end of a freeze expired_c
+   falls over about a microsecond, so the clamp was still on while the kick rose and took it.
+2. Drivers limited from nbias (50 nA) with a clamp from vdd, gated by nbias, on each kick node.
+   The clamp held the node at about 0.2 V, so kicks reached 2.1 V, and 20 of 50 operating points
+   fell back to transient starts.
+3. A pull-down of 0.42 x 20 um gated by the driver's input. The charge split of its channel
+   lifted the drive to 2.55 V at every fast input edge.
+4. A 1 x 0.15 um pull-up over the limiters. At ff_hot its off current exceeded the limiters'
+   nA, the drive never fell, the next kick was 0.09 V, and the escape row read 131 ms at ff_hot
+   with 10 nA (`signoff run signoff/channel.toml` on the working tree, 2026-12-25).
+5. Every logic device at L = 0.5 um, to slow the edges. The gate charge grew faster than the
+   edges slowed, and the overshoots on the logic nodes grew from 1.96 to 2.15 V.
+6. The limiters above the switch with nothing on the foot between them. With the switch off at
+   DC the foot's level came from nA against leakage, and the operating points of trim decks at
+   ff_cold with mismatch fell back to transient starts (out at 0.18 V, no pulse). The foot is
+   held at vdd while the switch is off. With 50 fF gate capacitors on low and rail_flag, meant
+   to stiffen them against the gates they drive, three ff_cold trim decks still fell back to
+   transient starts; without them none of those did, and low moved no further on the drawn
+   core, so they are gone. The operating points at ff_cold stay close to that edge
+   (signoff/pending, operating_point_cold).
+7. A hold device on the inner node of every stacked logic gate, tying it to its rail whenever the
+   device next to that rail is off, the window gate as a NOR, an inverter and a NAND, and a hold
+   on the idle tail of the hold drain pair. On the drawn core these brought the freeze gate's
+   inner nodes and the NOR gates' from 2.30 and 2.17 V to under 1.98 V, but with them one to
+   three of the ten ff_cold mismatch samples of the trim bench fell back to transient starts,
+   and removing any one of these changes moved which samples did. They are out until the
+   operating points at ff_cold have margin.
