@@ -54,3 +54,23 @@ def test_model_row_compares_with_its_runs(tmp_path):
 def test_documents_have_the_result_markers(document):
     text = (readme_results.ROOT / document).read_text()
     assert readme_results.BEGIN in text and readme_results.END in text
+
+
+def test_row_with_escaped_bars_in_its_description(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(
+        "| Row | Limit | Worst |\n|---|---|---|\n"
+        "| Largest \\|Vgs\\| of any MOSFET | at most 1.95 | 2.3 |\n"
+        "| Power | at most 500 | 352 |\n"
+    )
+    specs = {"rating": {"about": "Largest |Vgs| of any MOSFET"}, "power": {"about": "Power"}}
+    rows = readme_results.table_rows(table, specs, {"rating": "extracted csa", "power": "schematic"})
+    assert rows[2].endswith("| 2.3 | extracted csa |")
+    assert rows[3].endswith("| 352 | schematic |")
+
+
+def test_row_that_the_configuration_lacks_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit |\n|---|---|\n| Something else | at most 1 |\n")
+    with pytest.raises(ResultsError, match="Something else"):
+        readme_results.table_rows(table, {"power": {"about": "Power"}}, {})

@@ -15,6 +15,7 @@ SPEC = ROOT / "build/signoff/channel/spec"
 SCHEMATIC_TRIM = ROOT / "build/signoff/channel.sim.trim/spec/values.csv"
 DRAWN = re.compile(r"^\* (\w+), extracted by Magic$")
 CELL = re.compile(r"^\* (\w+)$")
+CELL_SPLIT = re.compile(r"(?<!\\)\|")
 
 
 class ResultsError(RuntimeError):
@@ -118,7 +119,7 @@ def table_rows(table, specs, row_sources):
     names = {spec["about"]: name for name, spec in specs.items()}
     rows = [lines[0] + " Source |", lines[1] + "---|"]
     for line in lines[2:]:
-        about = line.split("|")[1].strip()
+        about = CELL_SPLIT.split(line)[1].strip().replace("\\|", "|")
         if about not in names:
             raise ResultsError(f"{table}: no row of the configuration is described as '{about}'")
         rows.append(f"{line} {row_sources.get(names[about], 'not measured')} |")
