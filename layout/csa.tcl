@@ -510,7 +510,7 @@ proc nor2 {w l a b out pull} {
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $b vss vss
 }
 
-# a kick driver: a sharp rise, and a fall through two weak limiters
+# a kick driver: a sharp rise, and a fall through three weak limiters
 proc kick_driver {in out} {
     global size
     mos sky130_fd_pr__pfet_01v8 {*}$size(square) 1 $out $in vdd vdd

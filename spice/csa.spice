@@ -243,7 +243,7 @@ xrailed_n railed railed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * Each flag has a kick node of its own, so a swing from one rail to the other, whose two edges
 * come together, still sets the timer.
 * Only the rising edge of a kick driver is sharp. Its pull-down runs through three 2.4 nA limiters,
-* so the falling edge takes about 0.2 ms and the kick node, which nothing but its weak
+* so the falling edge takes about half a millisecond and the kick node, which nothing but its weak
 * stack holds, stays within 60 mV of vss. A sharp fall drove that node to -0.9 V at every freeze.
 xhigh_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its off current stays far under the limiters' nA at ff_hot
 xhigh_limit0 high timer_ngate high_stack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
