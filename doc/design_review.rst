@@ -391,8 +391,8 @@ row held.
 
    * - L6
      - serious
-     - Each freeze start drove rearm_kick to -0.94 V, 2.84 V on a 1.8 V device.
-       A falling hg took out_foot to -0.5 V.
-     - Kick drivers fall through nA limiters. The foot and the freeze gate's inner
-       nodes stay open.
+     - Freeze starts drove rearm_kick to -0.94 V (2.84 V on a device); a falling hg
+       took out_foot to -0.5 V.
+     - Limited kick drivers, gain switched at the shifter sinks' gates, 130 fF on
+       inner nodes; logic overshoots to 2.03 V stay open.
      - ``device_rating``

@@ -479,6 +479,7 @@ array set size {
     power_on_sinks 24
     freeze_sinks 16
     kick_cap {10 10}
+    inner_cap {4 16}
     unit {30 30}
     hold_units 36
 }
@@ -496,18 +497,23 @@ proc among {count centre copy} {
     }
 }
 
+# two-input gates, each with a capacitor on its inner node beside it
 proc nand2 {w l a b out mid} {
+    global size
     mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $a vdd vdd
     mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $b vdd vdd
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $a $mid vss
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $mid $b vss vss
+    mim {*}$size(inner_cap) 1 $mid vss
 }
 
 proc nor2 {w l a b out pull} {
+    global size
     mos sky130_fd_pr__pfet_01v8 $w $l 1 $pull $a vdd vdd
     mos sky130_fd_pr__pfet_01v8 $w $l 1 $out $b $pull vdd
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $a vss vss
     mos sky130_fd_pr__nfet_01v8 $w $l 1 $out $b vss vss
+    mim {*}$size(inner_cap) 1 $pull vdd
 }
 
 # a kick driver: a sharp rise, and a fall through three weak limiters
@@ -632,6 +638,8 @@ proc discharge {y} {
     mos $nmos {*}$size(logic) 1 window power_on_closed window_mid vss
     mos $nmos {*}$size(logic) 1 window_mid lg vss vss
     mos $nmos {*}$size(logic) 1 window_mid hg_closed vss vss
+    mim {*}$size(inner_cap) 1 window_pull vdd
+    mim {*}$size(inner_cap) 1 window_mid vss
     inverter {*}$size(logic) window window_b
     nor2 {*}$size(logic) rail_flag low railed_b railed_b_pull
     inverter {*}$size(logic) railed_b railed
@@ -660,6 +668,8 @@ proc discharge {y} {
     mos $nmos {*}$size(logic) 1 freeze_b railed freeze_mid0 vss
     mos $nmos {*}$size(logic) 1 freeze_mid0 expired_b freeze_mid1 vss
     mos $nmos {*}$size(logic) 1 freeze_mid1 window_b vss vss
+    mim {*}$size(inner_cap) 1 freeze_mid0 vss
+    mim {*}$size(inner_cap) 1 freeze_mid1 vss
     kick_driver expired_c rearm_drive
     mim {*}$size(kick_cap) 1 rearm_kick rearm_drive
     nand2 {*}$size(logic) railed rearm_kick rearm_b rearm_mid

@@ -153,6 +153,8 @@ xwindow_p2 window hg_closed window_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 a
 xwindow_n0 window power_on_closed window_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_n1 window_mid lg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_n2 window_mid hg_closed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_window_pull window_pull vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=16 $ 128 fF, so a turning-off device or a coupled edge moves the inner node by tens of mV, not past a rail
+xinner_cap_window_mid window_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xwindow_inv_p window_b window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_inv_n window_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -233,6 +235,7 @@ xrailed_b_p0 railed_b_pull rail_flag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 
 xrailed_b_p1 railed_b low railed_b_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrailed_b_n0 railed_b rail_flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrailed_b_n1 railed_b low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_railed_b_pull railed_b_pull vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xrailed_p railed railed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrailed_n railed railed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -271,6 +274,7 @@ xset_b_p0 set_pull set_high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 xset_b_p1 set_b set_low set_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_b_n0 set_b set_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_b_n1 set_b set_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_set_pull set_pull vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xfreeze_set freeze_timer set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink0 freeze_timer timer_ngate freeze_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_sink1 freeze_stack1 timer_ngate freeze_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -307,6 +311,8 @@ xfreeze_b_p2 freeze_b window_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xfreeze_b_n0 freeze_b railed freeze_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_b_n1 freeze_mid0 expired_b freeze_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfreeze_b_n2 freeze_mid1 window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_freeze_mid0 freeze_mid0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=16
+xinner_cap_freeze_mid1 freeze_mid1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 
 
 * freeze split by rail
@@ -321,12 +327,14 @@ xhold_cut_p0 hold_cut_pull freeze_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 a
 xhold_cut_p1 hold_cut low_b hold_cut_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_cut_n0 hold_cut freeze_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_cut_n1 hold_cut low_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_hold_cut_pull hold_cut_pull vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xhold_cut_inv_p hold_cut_b hold_cut vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_cut_inv_n hold_cut_b hold_cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsub_cut_p0 sub_cut_pull freeze_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsub_cut_p1 sub_cut high_b sub_cut_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsub_cut_n0 sub_cut freeze_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsub_cut_n1 sub_cut high_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_sub_cut_pull sub_cut_pull vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xsub_off sub_gate sub_cut vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, its off current is a small share of the sub branch
 
 * re-arm
@@ -349,6 +357,7 @@ xrearm_b_p0 rearm_b railed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xrearm_b_p1 rearm_b rearm_kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrearm_b_n0 rearm_b railed rearm_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrearm_b_n1 rearm_mid rearm_kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinner_cap_rearm_mid rearm_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=16
 xrearm power_on_timer rearm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * refill

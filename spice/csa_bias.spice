@@ -45,18 +45,23 @@ xpcasc_bypass vdd pcasc_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * below are the same device, so vrefk tracks in and the pair, and out settles close to in.
 xin_replica in_copy in_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input device at 1/100
 xin_replica_sink in_copy nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-xvrefk_shift vrefk vrefk_foot in_copy in_copy sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ 0.2 uA
+xvrefk_shift vrefk vrefk_foot in_copy in_copy sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ 0.2 uA at high gain, 0.1 uA at low
 xvrefk_lift vrefk vrefk_mid vss sky130_fd_pr__res_high_po w=0.35 l=750 $ sets ktail, high enough for the hold node at 10 nA and clear of vdd
-xvrefk_lift_lg vrefk_mid vrefk_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
-xvrefk_lift_switch vrefk_mid lg vrefk_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrefk_sink vrefk_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrefk_lift_foot vrefk_mid vrefk_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
+xvrefk_sink vrefk_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA at both gains
+xvrefk_sink_hg vrefk_foot nbias_hg vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA more at high gain
 xout_shift out_shifted out_foot out out sky130_fd_pr__pfet_01v8 w=100 l=2 nf=5 ad=17.4 as=17.4 pd=21.74 ps=41.74 $ matches vrefk_shift
 xout_lift out_shifted out_mid vss sky130_fd_pr__res_high_po w=0.35 l=750
-xout_lift_lg out_mid out_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
-xout_lift_switch out_mid lg out_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_lift_foot out_mid out_foot vss sky130_fd_pr__res_high_po w=0.35 l=300
+xout_shift_sink out_foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_shift_sink_hg out_foot nbias_hg vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_hg_pass nbias_hg hg nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the high-gain sinks' gates on nbias
+xshift_hg_off nbias_hg lg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and on vss at low gain
 
-* At low gain the tail is five times larger. Shorting part of both lifts keeps ktail below vdd - 0.25 V.
+* At low gain the tail is five times larger. Both shifters then run at 0.1 uA instead of 0.2 uA,
+* which lowers vrefk by about 50 mV and keeps ktail below vdd - 0.25 V. The gain is switched
+* at the sinks' gates, not across the lift: a step of out carries out_foot under vss through the
+* shift device's gate, and no switch with its gate at vdd may sit on that node.
 
 * headroom trim
 * Where the input device's Vgs is small (fast and hot), in sits only 0.3 V below vdd and out follows

@@ -29,7 +29,7 @@ FEEDBACK = {
         r"^x(pair_|sub_|fold_|source$|source_diode$|freeze|park|mirror$|hold_|timer_|hg_|power_on_|"
         r"window_|rail_|railed_|low_|high_|high$|set_|expired|rearm|drain|floor|keep_|refill|cf_switch_|cf_park$)"
     ),
-    "xcsa_bias": re.compile(r"^x(in_replica|vrefk_|out_shift|out_lift|headroom_|hold_ground_)"),
+    "xcsa_bias": re.compile(r"^x(in_replica|vrefk_|out_shift|out_lift|shift_hg_|headroom_|hold_ground_)"),
 }
 
 BLOCKS = {"xshaper": "shaper", "xbias": "bias", "xinject": "inject"}

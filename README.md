@@ -111,6 +111,11 @@ doc/failures.md.
   edge runs through nA limiters, so a falling edge no longer drives a kick node below vss.
 - The shaper drives its bypass switch gates to about 1.7 V instead of vdd, so an overload that
   takes the Rin string under vss leaves the switches within the kit's rating.
+- The feedback level shifters switch gain at the gate of a second sink (0.2 uA at high gain,
+  0.1 uA at low) instead of across part of their lift, so no switch with its gate at vdd sits
+  on the shifter's foot, which a fast fall of the CSA output carries under vss.
+- Each inner node of a stacked logic gate carries a MIM of about 130 fF to its stack's rail, so
+  a device turning off there moves it by tens of mV instead of past a rail.
 - A small sense device lowers the CSA output where the input device leaves little
   headroom (fast and hot).
 - The open 400 fF plate is parked on the input.

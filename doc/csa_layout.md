@@ -33,8 +33,8 @@ in one place:
 | pair | the source fold (xsource, xsource_diode, xfold_mirror, xfold_diode), the nine pair units of 0.5 x 4 um ordered out, source, out, source, sub, source, out, source, out, each in its own well on ktail, then the sub mirror (four units with xsub_diode in the middle) and xsub_off, xpark_limit and xpark, the freeze switches, xrefill with xrefill_limit, and the hold drain pair with its tail, switch and off device |
 | drain and floor | the drain pair's mirrors and xdrain, the four feed copies as one stack, xdrain_feed_diode and xdrain_feed, the floor source and replica, then xfloor between the four refill copies (all 8 x 4 um), xrefill_diode and xrefill_off |
 | keeper and flags | the keeper amplifier and its diode, the held mirror (one nfet_01v8_lvt of 10 x 2 um) in the middle of its ten replicas of the same size, rail sense and sink, the low sense with its mirror and sink |
-| logic | the power-on and hg window inverters, the window gate and window_b, railed, the flag inverters (low_b, high_b), the kick drivers of high and low_buf, the hold_cut gate with its inverter and the sub_cut gate |
-| freeze | the set kick MIMs (10 x 10 um on high and low_buf), set_b and the freeze timer's set device, the expired chain, the freeze gate, the re-arm kick driver, the re-arm MIM on rearm_drive, rearm_b and xrearm |
+| logic | the power-on and hg window inverters, the window gate and window_b, railed, the flag inverters (low_b, high_b), the kick drivers of high and low_buf, the hold_cut gate with its inverter and the sub_cut gate; each stacked gate with a 4 x 16 um MIM beside it on each inner node, to the rail of that stack |
+| freeze | the set kick MIMs (10 x 10 um on high and low_buf), set_b and the freeze timer's set device, the expired chain, the freeze gate, the re-arm kick driver, the re-arm MIM on rearm_drive, rearm_b and xrearm; the inner-node MIMs of set_b, the freeze gate and rearm_b beside them |
 | kick sinks | the set_high, set_low and rearm_kick stacks, four sinks of 1 x 20 um each |
 | timers | the timer bias, the hg timer's set device and its stack of 8 |
 | keeper reference | the stack of ten keep_source devices and the keeper's tail, all 1 x 20 um |
@@ -69,7 +69,7 @@ keeps its name and a bench can set it (`.ic v(xdut.xcsa.hold)`).
 | `generate` | one kit generator cell, written out and read back so that its terminals come from its own geometry |
 | `mos` | a transistor with its drain and source bars, gate bar and a body stub on the guard ring |
 | `stack` | a series stack of single-finger transistors on one gate, only its ends taken to tracks |
-| `nand2`, `nor2`, `kick_driver` | two-input gates, and a kick driver (pull-up, three limiters, switch and the switch's foot hold) |
+| `nand2`, `nor2`, `kick_driver` | two-input gates, each with a MIM on its inner node, and a kick driver (pull-up, three limiters, switch and the switch's foot hold) |
 | `resistor` | a res_high_po of equal segments joined in series, ends taken out beside the end contacts |
 | `mim` | a MIM column with its top and bottom plate straps |
 | `row_start`, `row_end` | a row, then its band of tracks and the straps to them |
@@ -95,8 +95,8 @@ drawn with their top contact over 20 % of the plate, which brings this to 1.7 fF
 ## Results
 
 Sign-off run `signoff run signoff/csa.toml` on 2026-12-25: DRC clean in KLayout and
-Magic, LVS matched (288 devices after merging, 417 in the extracted netlist, 17 ports),
-8.2 pF of extracted wiring capacitance, cell 359 x 593 um (213,114 um2). The planted
+Magic, LVS matched (252 devices after netgen's merging, 426 in the extracted netlist, 17
+ports), 8.6 pF of extracted wiring capacitance, cell 399 x 613 um (244,718 um2). The planted
 fault keeper_diode_source_to_vss, which draws the keeper diode's source to vss instead
 of hold, is caught by LVS. The row simulates the extracted core with csa_bias and bias as
 schematics and the shaper as its load:

@@ -701,12 +701,43 @@ rising edge still takes a few ns. While the switch under the limiters is off, a 
 keeps its foot at vdd. The shaper drives its bypass gates to bypass_high (1.64 to 1.75 V), and
 the injection's plate switch is 2 um wide.
 
-The device_rating row stays open with its best figure of 2.30 V (`signoff sim -j 8
-signoff/channel.toml ratings` on the final working tree, 2026-12-25). Two faults are not
-mended: the out shifter's foot (2.30 V from gate to source of the lift switch at ff_cold when hg
-falls), and the inner nodes of the freeze gate's NMOS stack (2.30 V at ss_cold at the end of the
-power-on freeze). The inner nodes of the NOR gates' PMOS stacks still reach 2.17 V, window_pull
-2.07 V when hg falls, and the kick nodes 1.96 V at ff_hot.
+The out shifter's foot is mended at its cause, the switch across the lift. Both feedback
+shifters now run at 0.1 uA at low gain and 0.2 uA at high gain, and the gain is switched at the
+gates of their second sinks, which a pass device ties to nbias at high gain and an NMOS holds at
+vss at low gain. No device on out_foot has its gate at vdd, so although the foot still dips to
+-0.56 V when hg falls, no device on it sees more than 1.20 V. The shifters' DC levels moved by
+less than 7 mV against the switched lift (operating points of the channel, schematic, every
+corner and both gains), but out sits up to 15 mV higher at low gain (ff_hot), where the
+headroom sink's 60 nA is now a larger share of the shifter's current: csa_headroom read
+0.374 V against 0.389 V. The leak_step row at ss_cold with the leakage stepping up read 50.8
+ms against 31.6 ms. Inside the power-on window every pulse there is followed, about 0.8 ms
+later, by an undershoot of the CSA output, because the foot sits within 0.09 V of vss and
+bottoms out. Before, that undershoot reached 0.841 V and was back over the band's 0.85 V
+within the millisecond after a pulse that the row does not judge; now it reaches 0.773 V and
+lasts past it, so the row counts the excursions after the pulses up to 50.5 ms (a rerun of
+that deck to 45 ms on both circuits, and the row's own post, 2026-12-25).
+
+Each inner node of a stacked logic gate (the freeze gate's two, the re-arm and window NANDs'
+and the PMOS stacks of the four NORs and of the window gate) carries a 4 x 16 um MIM to the
+rail of its stack, about 130 fF, drawn beside its gate. A turning-off device's channel charge
+(about 2 fC by estimate) and the few fF of coupling from its neighbours now move the node by
+tens of mV, where they moved it past a rail: in the run below no inner node went more than
+25 mV under vss or 47 mV over vdd. Capacitors
+in a row of their own, away from their gates, made each inner node a trunk beside other trunks,
+and freeze_b's 21 fF of coupling then lifted hold_cut_pull to 2.12 V.
+
+The device_rating row stays open with its best figure of 2.03 V and 22 of 50 runs over the
+rating (`signoff run signoff/channel.toml` on the tree committed with these changes, extracted
+core, 2026-12-25). What is left is logic nodes overshooting a rail at 1.9 V:
+
+- When freeze_b falls, hold_cut dips 0.13 V under vss before its NOR pulls it up, since the
+  drawn hold_cut runs beside freeze_b and hold_cut_b for long stretches (22 and 24 fF). The
+  inverter from hold_cut to hold_cut_b then holds 2.03 V from gate to drain (ff_cold).
+- After a supply ramp to 1.9 V low floats about 0.1 V over vdd for hundreds of microseconds
+  (2.00 V at ff_cold, 2.01 V at ss_cold): its sink is gated by timer_ngate, which takes
+  milliseconds to rise at the cold corners, and the rising rail flag, 2.6 fF away, lifts it.
+- The rail flag, the kick drivers and window_b overshoot to 1.96 to 1.98 V, and the kick
+  nodes, within 56 mV of vss, put 1.956 V on the gates they drive (ss_hot, ff_hot).
 
 Attempts on the foot, each on scratch runs of the schematic and the extracted core on
 2026-12-25:
@@ -725,8 +756,11 @@ Attempts on the foot, each on scratch runs of the schematic and the extracted co
    drain at -2 V during the supply ramp, since ngspice splits a long device's channel charge
    quasi-statically.
 
-The foot must stay within 50 mV of vss at 1.9 V, so the lift string needs a structure whose
-switch does not sit on nodes that a fast fall of out carries under vss.
+4. The lift whole and the gain switched at the sinks: 0.1 uA always and 0.1 uA more at high
+   gain, the second sink's gate on nbias or vss. First with a switch in the second sink's
+   source leg: the node between the long sink and the switch floated when the switch opened,
+   and ngspice's charge split put 6 V on it for a few ns (ss_cold, hg falling). The switch
+   moved to the sink's gate, which is what landed.
 
 Attempts on the kick nodes that did not work:
 
@@ -757,3 +791,8 @@ Attempts on the kick nodes that did not work:
    three of the ten ff_cold mismatch samples of the trim bench fell back to transient starts,
    and removing any one of these changes moved which samples did. They are out until the
    operating points at ff_cold have margin.
+8. The same hold devices again, on the circuit with the switched shifter sinks. The csa
+   block's own step bench at ss_cold, which has no mismatch, then fell back to a transient
+   start and read -0.05 mV/fC (`signoff run signoff/csa.toml` on a scratch tree, 2026-12-25),
+   while its schematic converged by dynamic gmin stepping. The capacitors above took their
+   place.
