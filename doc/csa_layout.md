@@ -103,8 +103,8 @@ schematics and the shaper as its load:
 
 | Corner | CSA output step (mV/fC) |
 |---|---|
-| tt | 9.92 |
-| ss_cold | 8.64 |
+| tt | 9.93 |
+| ss_cold | 8.63 |
 | ff_hot | 10.94 |
 
 The step is about 1% under that of the previous drawing (10.02 mV/fC at tt). This is what

@@ -727,7 +727,7 @@ in a row of their own, away from their gates, made each inner node a trunk besid
 and freeze_b's 21 fF of coupling then lifted hold_cut_pull to 2.12 V.
 
 The device_rating row stays open with its best figure of 2.03 V and 22 of 50 runs over the
-rating (`signoff run signoff/channel.toml` on the tree committed with these changes, extracted
+rating (`signoff run signoff/channel.toml` on the working tree that became commit c52a78d, extracted
 core, 2026-12-25). What is left is logic nodes overshooting a rail at 1.9 V:
 
 - When freeze_b falls, hold_cut dips 0.13 V under vss before its NOR pulls it up, since the
