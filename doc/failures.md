@@ -722,20 +722,20 @@ and the PMOS stacks of the four NORs and of the window gate) carries a 4 x 16 um
 rail of its stack, about 130 fF, drawn beside its gate. A turning-off device's channel charge
 (about 2 fC by estimate) and the few fF of coupling from its neighbours now move the node by
 tens of mV, where they moved it past a rail: in the run below no inner node went more than
-25 mV under vss or 47 mV over vdd. Capacitors
-in a row of their own, away from their gates, made each inner node a trunk beside other trunks,
-and freeze_b's 21 fF of coupling then lifted hold_cut_pull to 2.12 V.
+25 mV under vss or 47 mV over vdd. Capacitors in a row of their own, away from their gates,
+made each inner node a trunk beside other trunks, and freeze_b's 21 fF of coupling then
+lifted hold_cut_pull to 2.12 V.
 
 The device_rating row stays open with its best figure of 2.03 V and 22 of 50 runs over the
-rating (`signoff run signoff/channel.toml` on the working tree that became commit c52a78d, extracted
-core, 2026-12-25). What is left is logic nodes overshooting a rail at 1.9 V:
+rating (`signoff run signoff/channel.toml` on the working tree that became commit c52a78d,
+extracted core, 2026-12-25). What is left is logic nodes overshooting a rail at 1.9 V:
 
-- When freeze_b falls, hold_cut dips 0.13 V under vss before its NOR pulls it up, since the
+- When freeze_b falls, hold_cut dips up to 0.15 V under vss before its NOR pulls it up, since the
   drawn hold_cut runs beside freeze_b and hold_cut_b for long stretches (22 and 24 fF). The
   inverter from hold_cut to hold_cut_b then holds 2.03 V from gate to drain (ff_cold).
 - After a supply ramp to 1.9 V low floats about 0.1 V over vdd for hundreds of microseconds
-  (2.00 V at ff_cold, 2.01 V at ss_cold): its sink is gated by timer_ngate, which takes
-  milliseconds to rise at the cold corners, and the rising rail flag, 2.6 fF away, lifts it.
+  (2.00 V at ff_cold): its sink is gated by timer_ngate, which takes milliseconds to rise at
+  the cold corners, and the rising rail flag, 3 fF away, lifts it.
 - The rail flag, the kick drivers and window_b overshoot to 1.96 to 1.98 V, and the kick
   nodes, within 56 mV of vss, put 1.956 V on the gates they drive (ss_hot, ff_hot).
 
@@ -796,3 +796,11 @@ Attempts on the kick nodes that did not work:
    start and read -0.05 mV/fC (`signoff run signoff/csa.toml` on a scratch tree, 2026-12-25),
    while its schematic converged by dynamic gmin stepping. The capacitors above took their
    place.
+9. Four limiters in each kick driver instead of three, to slow the drive's fall further. The
+   deepest kick dip moved only from -56 to -52 mV (rearm_kick, ff_hot, two hits) and the cell
+   grew by 30,000 um2 (scratch runs of the ratings decks on the drawn core, 2026-12-25).
+10. Kick MIMs of 7 x 7 and 5 x 5 um instead of 10 x 10 um. The dip shrank with the coupled
+   current, to -49 and -44 mV for set_high at ss_hot after the supply ramp, but the kick node
+   has about 80 fF of its own, so the kick's height fell from 1.28 V to 0.68 V at 5 x 5 um
+   (rearm_kick, tt, scratch runs as above), under half the supply. The kicks stay at
+   10 x 10 um, and the kick nodes still dip 56 mV under vss at the fast and hot ends.
