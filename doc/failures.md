@@ -804,3 +804,7 @@ Attempts on the kick nodes that did not work:
    has about 80 fF of its own, so the kick's height fell from 1.28 V to 0.68 V at 5 x 5 um
    (rearm_kick, tt, scratch runs as above), under half the supply. The kicks stay at
    10 x 10 um, and the kick nodes still dip 56 mV under vss at the fast and hot ends.
+11. Kick sink stacks of two devices instead of four, so that a kick node at vss can carry more
+   of the falling drive's current. rearm_kick's dip went from -56 to -46 mV at ff_hot, but
+   set_high's after the supply ramp at ss_hot only from -56 to -54 mV (scratch runs as
+   above). Not kept.
